@@ -1,0 +1,34 @@
+* BENCH REFERENCE
+* A PMOS mirror on its own copy of the battery feeds iref, so the channel's vbat current excludes it.
+vref vref 0 {vdd}
+iref_src refd 0 20n
+xrefd refd refd vref vref sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefo iref refd vref vref sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* RAILS
+rbat cell vbat 100
+cbat vbat 0 100n
+vvddl vddl 0 {vddl}
+
+* CHANNEL
+xchan vbat 0 vddl iref in1 out1 in2 out2 cmp_b bias_en hold join rst tie set t4 t3 t2 t1 t0 swellsense
+
+* EXTERNAL NETWORK
+rel source e1 1k
+c1 e1 n1 100n
+r1a n1 n5 150k
+c5 n5 0 10.6n
+r1b n5 in1 150k
+r2 out1 in1 11.8meg
+c3 out1 n3 1.14n
+r3 n3 in2 2meg
+r4 out2 in2 46.5meg
+cl out2 0 50p
+
+* SEQUENCER
+.include logic.inc
+
+* ACTIVE STEADY STATE
+* The run starts in power-down with the external capacitors, the hold node and both top plates at the levels
+* that a long active period leaves, so that no run spends seconds priming them.
+.ic v(n1)={vdd/4} v(n5)={vdd/4} v(n3)={vdd/4} v(xchan.xreset.held)={vdd/4} v(xchan.vrest)={vdd/4} v(xchan.vth)={vdd/4}

@@ -1,0 +1,37 @@
+swellsense wake-up after one second of activity, whole circuit on transistors
+.param vdd=2.8 vddl=1.8
+
+* STIMULUS
+* Power-down at the active steady state (frontend.inc), wake-up at 0.2 ms, 1.02 s of activity at code 0 with one
+* threshold refresh, 100 ms of power-down from 1.02 s, and the wake-up under test at 1.12 s.
+vcell cell 0 {vdd}
+vpd pd 0 pwl(0 {vddl} 0.2m {vddl} 0.201m 0 1.02 0 1.020001 {vddl} 1.12 {vddl} 1.120001 0)
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+vsrc source 0 0
+
+.include frontend.inc
+
+* WAKE CONDITION
+* awake is 1 while ready is high and both OTA outputs lie within 5 mV of the rest level.
+bdev1 dev1 0 v='abs(v(out1) - v(xchan.vrest))'
+bdev2 dev2 0 v='abs(v(out2) - v(xchan.vrest))'
+bawake awake 0 v='(v(ready) > vddl/2) && (v(dev1) < 5m) && (v(dev2) < 5m) ? 1 : 0'
+bearly early 0 v='(v(detect) > vddl/2) && (v(ready) < vddl/2) ? 1 : 0'
+bdrop drop 0 v='v(ready) < vddl/2 ? 1 : 0'
+
+.tran 20u 1.14
+.save v(ready) v(detect) v(awake) v(early) v(drop) v(dev1) v(dev2)
+.meas tran t_awake when v(awake)=0.5 rise=last from=1.12
+.meas tran awake_end find v(awake) at=1.14
+* A channel that is not awake at the end of the run reads 1000 ms.
+.meas tran t_wake_ms param='awake_end > 0.5 ? (t_awake - 1.12)*1e3 : 1000'
+.meas tran early_s integ v(early) from=0 to=1.14
+.meas tran drop_first integ v(drop) from=9m to=1.02
+.meas tran drop_second integ v(drop) from=1.129 to=1.14
+.meas tran early_edges param='(early_s > 1n) + (drop_first > 1n) + (drop_second > 1n)'
+.meas tran dev1_ready find v(dev1) when v(ready)=0.9 rise=last
+.meas tran dev2_ready find v(dev2) when v(ready)=0.9 rise=last
+.end
