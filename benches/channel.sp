@@ -7,7 +7,7 @@ swellsense channel: code 0 then code 15, whole circuit on transistors
 * pd pulse from 130 ms to 150 ms with the code moved to 15, then 1.0 mV triangles at 180 and 280 ms
 * (no detect) and 6.4 mV triangles at 380 and 480 ms (detect).
 vcell cell 0 pwl(0 {vdd} 20m {vdd} 20.001m {vdd+0.005})
-vpd pd 0 pwl(0 {vddl} 0.2m {vddl} 0.201m 0 130m 0 130.001m {vddl} 150m {vddl} 150.001m 0)
+vpd pd 0 pwl(0 0 1n {vddl} 0.2m {vddl} 0.201m 0 130m 0 130.001m {vddl} 150m {vddl} 150.001m 0)
 vc0 c0 0 pwl(0 0 140m 0 140.001m {vddl})
 vc1 c1 0 pwl(0 0 140m 0 140.001m {vddl})
 vc2 c2 0 pwl(0 0 140m 0 140.001m {vddl})

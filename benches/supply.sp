@@ -4,7 +4,7 @@ swellsense supply current in power-down and when active, whole circuit on transi
 * STIMULUS
 * Power-down at the active steady state (frontend.inc) until 20 ms, then a wake-up at code 0 and 50 ms of activity.
 vcell cell 0 {vdd}
-vpd pd 0 pwl(0 {vddl} 20m {vddl} 20.001m 0)
+vpd pd 0 pwl(0 0 1n {vddl} 20m {vddl} 20.001m 0)
 vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0

@@ -5,7 +5,7 @@ swellsense three standard triangles at code 0, whole circuit on transistors
 * Power-down at the active steady state (frontend.inc), wake-up at 0.2 ms, then three 1.0 mV standard
 * triangles (2 ms rise, 13 ms fall) at 20, 120 and 220 ms.
 vcell cell 0 {vdd}
-vpd pd 0 pwl(0 {vddl} 0.2m {vddl} 0.201m 0)
+vpd pd 0 pwl(0 0 1n {vddl} 0.2m {vddl} 0.201m 0)
 vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0

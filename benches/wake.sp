@@ -5,7 +5,7 @@ swellsense wake-up after one second of activity, whole circuit on transistors
 * Power-down at the active steady state (frontend.inc), wake-up at 0.2 ms, 1.02 s of activity at code 0 with one
 * threshold refresh, 100 ms of power-down from 1.02 s, and the wake-up under test at 1.12 s.
 vcell cell 0 {vdd}
-vpd pd 0 pwl(0 {vddl} 0.2m {vddl} 0.201m 0 1.02 0 1.020001 {vddl} 1.12 {vddl} 1.120001 0)
+vpd pd 0 pwl(0 0 1n {vddl} 0.2m {vddl} 0.201m 0 1.02 0 1.020001 {vddl} 1.12 {vddl} 1.120001 0)
 vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0

@@ -2,7 +2,7 @@
 
 * TOP-PLATE SWITCHES
 * Minimum drains on both top plates, since their junction leakage droops the held levels.
-xrst vth rst_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; minimum drain on vth, 30 us cycle leaves ample time
+xrst vth rst_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; minimum drain on vth; L=2 cuts its off current to a few fA at ff and 70 C
 xtien vrest tie vth vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; minimum drain on vrest, passes the quarter-rail level
 xtiep vrest tie_b vth vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum drain on vrest, passes vbat during the reset
 

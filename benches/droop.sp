@@ -1,0 +1,48 @@
+swellsense rest and threshold droop over one second, DAC and reset switches
+.param vdd=2.8 vddl=1.8
+
+* RAILS
+vcell vbat 0 {vdd}
+vvddl vddl 0 {vddl}
+vamp amp 0 {vdd/4}
+
+* CONTROLS
+* The wake-up refresh at code 0, one action per 30 us step, then one second of holding.
+vtie tie 0 pwl(0 0 10u 0 10.1u {vddl} 160u {vddl} 160.1u 0)
+vset set 0 pwl(0 0 40u 0 40.1u {vddl} 130u {vddl} 130.1u 0)
+vt4 t4 0 pwl(0 0 40u 0 40.1u {vddl} 130u {vddl} 130.1u 0)
+vt3 t3 0 pwl(0 0 40u 0 40.1u {vddl} 130u {vddl} 130.1u 0)
+vt0 t0 0 pwl(0 0 190u 0 190.1u {vddl})
+vrst rst 0 pwl(0 0 70u 0 70.1u {vddl} 100u {vddl} 100.1u 0)
+vlow low 0 0
+
+xlrst vddl vbat 0 rst rst_h rst_hb ls_up
+xltie vddl vbat 0 tie tie_h tie_hb ls_up
+xlset vddl vbat 0 set set_h set_hb ls_up
+xlt4 vddl vbat 0 t4 t4_h t4_hb ls_up
+xlt3 vddl vbat 0 t3 t3_h t3_hb ls_up
+xlt2 vddl vbat 0 low t2_h t2_hb ls_up
+xlt1 vddl vbat 0 low t1_h t1_hb ls_up
+xlt0 vddl vbat 0 t0 t0_h t0_hb ls_up
+xlhold vddl vbat 0 low hold_h hold_hb ls_up
+xljoin vddl vbat 0 low join_h join_hb ls_up
+
+* DAC AND ITS LOADS
+xdac vbat 0 vrest vth rst_hb tie_h tie_hb set_hb t4_hb t3_hb t2_hb t1_hb t0_hb dac
+xreset 0 vrest amp amp amp amp hold_h join_h reset
+* Wire and gate loads: the OTA inputs on vrest and the comparator input on vth draw no gate current in these models.
+cvrest vrest 0 60f
+cvth vth 0 100f
+.ic v(vrest)={vdd/4} v(vth)={vdd/4}
+
+.tran 10u 1.0005 0 5m
+.save v(vrest) v(vth)
+.meas tran vrest_start find v(vrest) at=0.5m
+.meas tran vth_start find v(vth) at=0.5m
+.meas tran vrest_stop find v(vrest) at=1.0005
+.meas tran vth_stop find v(vth) at=1.0005
+.meas tran rest_ratio param='vrest_start/vdd'
+.meas tran step_gain param='(vth_start - vrest_start)/(vdd/32)'
+.meas tran vrest_droop_uv param='(vrest_stop - vrest_start)*1e6'
+.meas tran vth_droop_uv param='((vth_stop - vrest_stop) - (vth_start - vrest_start))*1e6'
+.end
