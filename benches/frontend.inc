@@ -11,6 +11,7 @@ cbat vbat 0 100n
 vvddl vddl 0 {vddl}
 
 * CHANNEL
+.include ../spice/swellsense.sp
 xchan vbat 0 vddl iref in1 out1 in2 out2 cmp_b bias_en hold join rst tie set t4 t3 t2 t1 t0 swellsense
 
 * EXTERNAL NETWORK
