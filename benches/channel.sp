@@ -22,7 +22,7 @@ vsrc source 0 pwl(0 0
 .include frontend.inc
 
 * DECISIONS
-.tran 20u 545m
+.tran 20u 545m 0 20u
 .meas tran ready_a find v(ready) at=19m
 .meas tran ready_b find v(ready) at=179m
 .meas tran seen_step max v(detect) from=20m to=65m

@@ -17,7 +17,10 @@ ainputs [pd c0 c1 c2 c3 cmp] [pd_logic c0_logic c1_logic c2_logic c3_logic cmp_l
 asequencer [clock_logic pd_logic c3_logic c2_logic c1_logic c0_logic cmp_logic]
 + [bias_en_logic hold_logic join_logic rst_logic tie_logic set_logic
 + t4_logic t3_logic t2_logic t1_logic t0_logic ready_logic detect_logic] seq_rtl
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+* Outputs leave 25 us after the clock edge that makes them. d_cosim cannot take back a step, and an output
+* that falls inside an analog step longer than this delay forces a shorter retry, which then lands before
+* the time that Icarus has already reached. Every deck keeps its maximum step at 20 us.
+.model seq_rtl d_cosim delay=25u simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
 * OUTPUT BRIDGES
 * Bridge edges are those of a sky130_fd_sc_hd flop output (0.1 ns), not the XSPICE default of 1 ns.

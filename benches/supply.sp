@@ -14,7 +14,7 @@ vsrc source 0 0
 .include frontend.inc
 
 * CURRENTS
-.tran 20u 70m
+.tran 20u 70m 0 20u
 .save i(vcell) v(ready)
 .meas tran i_pd avg i(vcell) from=10m to=20m
 .meas tran i_act avg i(vcell) from=20m to=70m

@@ -18,7 +18,7 @@ vsrc source 0 pwl(0 0
 .include frontend.inc
 
 * DETECTIONS
-.tran 20u 280m
+.tran 20u 280m 0 20u
 .save v(ready) v(detect) v(out2)
 .meas tran seen1 max v(detect) from=20m to=115m
 .meas tran seen2 max v(detect) from=120m to=215m

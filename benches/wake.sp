@@ -22,7 +22,7 @@ bawake awake 0 v='(v(ready) > vddl/2) && (v(dev1) < 5m) && (v(dev2) < 5m) ? 1 : 
 bearly early 0 v='(v(detect) > vddl/2) && (v(ready) < vddl/2) ? 1 : 0'
 bdrop drop 0 v='v(ready) < vddl/2 ? 1 : 0'
 
-.tran 20u 1.14
+.tran 20u 1.14 0 20u
 .save v(ready) v(detect) v(awake) v(early) v(drop) v(dev1) v(dev2)
 .meas tran t_awake when v(awake)=0.5 rise=last from=1.12
 .meas tran awake_end find v(awake) at=1.14
