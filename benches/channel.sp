@@ -1,5 +1,5 @@
 swellsense channel: code 0 then code 15, whole circuit on transistors
-.param vdd=2.8 vddl=1.8
+.param vdd=2.8 vddl=1.8 tprime0=0.6m tprime=8.5m
 
 * STIMULUS
 * The run starts in power-down at the active steady state (frontend.inc) and wakes at 0.2 ms.

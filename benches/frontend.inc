@@ -30,6 +30,17 @@ cl out2 0 50p
 .include logic.inc
 
 * ACTIVE STEADY STATE
-* The run starts in power-down with the external capacitors, the hold node and both top plates at the levels
-* that a long active period leaves, so that no run spends seconds priming them.
+* The run starts in power-down with the external capacitors, the hold node and both top plates near the levels
+* that a long active period leaves. The rest level that a refresh gives lies some tens of millivolts above VBAT/4,
+* since the OTA and comparator inputs add to the top plates, so from the first bias release until tprime
+* (after the first ready) ideal trackers hold the inner nodes of C1, C5 and C3 at VREST. They are bench parts on board nodes only, and they
+* open before anything is measured.
+bprime1 track1 0 v='v(xchan.vrest)'
+bprime5 track5 0 v='v(xchan.vrest)'
+bprime3 track3 0 v='v(xchan.vrest)'
+sprime1 n1 track1 primed 0 prime_switch
+sprime5 n5 track5 primed 0 prime_switch
+sprime3 n3 track3 primed 0 prime_switch
+vprimed primed 0 pwl(0 0 {tprime0} 0 {tprime0+1u} 1 {tprime} 1 {tprime+1u} 0)
+.model prime_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 .ic v(n1)={vdd/4} v(n5)={vdd/4} v(n3)={vdd/4} v(xchan.xreset.held)={vdd/4} v(xchan.vrest)={vdd/4} v(xchan.vth)={vdd/4}

@@ -17,7 +17,7 @@ vrest rest 0 {vdd/4}
 rin rest fb 1meg
 rfb out fb 20meg
 cload out 0 50p
-xdut vdut 0 rest inm out vbp vbn ota
+xdut vdut 0 rest inm out vbp vbn pd ota
 
 * LOOP BREAK
 * Voltage and current injection at the inverting input (Middlebrook), so the

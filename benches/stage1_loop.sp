@@ -20,14 +20,14 @@ r1a a mid 150k
 c5 mid 0 10.6n
 r1b mid in1 150k
 r2 out1 in1 11.8meg
-xota1 vbat 0 rest inm1 out1 vbp vbn ota
+xota1 vbat 0 rest inm1 out1 vbp vbn pd ota
 
 * STAGE 2
 c3 out1 b 1.14n
 r3 b in2 2meg
 r4 out2 in2 46.5meg
 cload out2 0 50p
-xota2 vbat 0 rest in2 out2 vbp vbn ota
+xota2 vbat 0 rest in2 out2 vbp vbn pd ota
 
 * LOOP BREAK
 * Voltage and current injection at the stage-1 inverting input (Middlebrook).

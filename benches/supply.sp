@@ -1,5 +1,5 @@
 swellsense supply current in power-down and when active, whole circuit on transistors
-.param vdd=2.8 vddl=1.8
+.param vdd=2.8 vddl=1.8 tprime0=20.6m tprime=28.5m
 
 * STIMULUS
 * Power-down at the active steady state (frontend.inc) until 20 ms, then a wake-up at code 0 and 50 ms of activity.

@@ -1,5 +1,5 @@
 swellsense wake-up after one second of activity, whole circuit on transistors
-.param vdd=2.8 vddl=1.8
+.param vdd=2.8 vddl=1.8 tprime0=0.6m tprime=8.5m
 
 * STIMULUS
 * Power-down at the active steady state (frontend.inc), wake-up at 0.2 ms, 1.02 s of activity at code 0 with one

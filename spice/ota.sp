@@ -1,20 +1,19 @@
-.subckt ota vbat vss inp inm out vbp vbn
+.subckt ota vbat vss inp inm out vbp vbn pd
 
 * INPUT PAIR
 * The pair wells are tied to the tail node, so the pair stays saturated with its gates at VBAT/4.
+* Offset matters little here, since C1 and C3 block it; what the hold leaves of it decays before ready.
 xtail tail vbp vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; unit PMOS, 20 nA
-xinm1 mirror inm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58        ; weak inversion, 1200 um2 a side for 0.5 mV sigma
+xinm1 mirror inm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58        ; weak inversion, 400 um2 a side; small, as its gate charge loads VREST
 xinm2 mirror inm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58        ; finger of the inm side
-xinm3 mirror inm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58        ; finger of the inm side
-xinm4 mirror inm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58        ; finger of the inm side
-xinm5 mirror inm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58        ; finger of the inm side
-xinm6 mirror inm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58        ; finger of the inm side
-xinp1 vi inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58            ; weak inversion, 1200 um2 a side for 0.5 mV sigma
+xinp1 vi inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58            ; weak inversion, 400 um2 a side; small, as its gate charge loads VREST
 xinp2 vi inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58            ; finger of the inp side
-xinp3 vi inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58            ; finger of the inp side
-xinp4 vi inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58            ; finger of the inp side
-xinp5 vi inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58            ; finger of the inp side
-xinp6 vi inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58            ; finger of the inp side
+
+* TAIL CLAMP
+* In power-down the tail is held at vss. The pair's gate charge on VREST then depends on VREST alone while the
+* refresh swings it to VBAT and back, so every refresh lands on the same rest level. A floating tail couples the
+* swing into the inverting input and makes the rest level depend on how long the channel was powered down.
+xclamp tail pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42          ; minimum, long for leakage
 
 * FIRST-STAGE LOAD
 * Four 20 um devices in series act as one of L = 80 um. Moderate inversion and a large area keep the

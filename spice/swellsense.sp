@@ -17,8 +17,8 @@ xlt0 vddl vbat vss t0 t0_h t0_hb ls_up
 xbias vbat vss iref bias_en_hb bias_en_h vbp vbn bias
 
 * AMPLIFIER
-xota1 vbat vss vrest in1 out1 vbp vbn ota
-xota2 vbat vss vrest in2 out2 vbp vbn ota
+xota1 vbat vss vrest in1 out1 vbp vbn bias_en_hb ota
+xota2 vbat vss vrest in2 out2 vbp vbn bias_en_hb ota
 xreset vss vrest in1 out1 in2 out2 hold_h join_h reset
 
 * THRESHOLD
