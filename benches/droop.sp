@@ -35,9 +35,6 @@ cvrest vrest 0 60f
 cvth vth 0 100f
 .ic v(vrest)={vdd/4} v(vth)={vdd/4}
 
-* The default gmin of 1 pS across every junction leaks more than the junctions do (0.7 pA against 16 fA for a
-* minimum drain at ff and 70 C), so it is lowered here to let the models' own junction and channel leakage show.
-.option gmin=1e-15
 .tran 10u 1.0005 0 5m
 .save v(vrest) v(vth)
 .meas tran vrest_start find v(vrest) at=0.5m

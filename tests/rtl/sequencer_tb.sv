@@ -110,8 +110,8 @@ module sequencer_tb;
         endcase
 
         if (cycle > READY_CYCLE) begin
-            if (refresh_edge(cycle, 1)) model_rst = 1'b1;
-            if (refresh_edge(cycle, 2)) model_t = 5'd24;
+            if (refresh_edge(cycle, 1)) model_t = 5'd24;
+            if (refresh_edge(cycle, 2)) model_rst = 1'b1;
             if (refresh_edge(cycle, 3)) model_rst = 1'b0;
             if (refresh_edge(cycle, 4)) model_t = 5'd0;
             if (refresh_edge(cycle, 5)) model_t = 5'd1 + code_used;
@@ -279,7 +279,8 @@ module sequencer_tb;
         to_cycle(start);
         expect_value("rst", rst, 0, start);
         to_cycle(start + 1);
-        expect_value("rst", rst, 1, start + 1);
+        expect_value("t", t, 24, start + 1);
+        expect_value("rst", rst, 0, start + 1);
         to_cycle(start + 2);
         expect_value("t", t, 24, start + 2);
         expect_value("rst", rst, 1, start + 2);
