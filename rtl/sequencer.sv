@@ -92,15 +92,14 @@ module sequencer (
             if (count == LAST_TICK) begin
                 frozen <= 1'b1;
             end else if (frozen) begin
-                // The bottom plates rise before rst closes. Raised under a closed rst, they would lift the
-                // threshold plate above VBAT and push charge through the tie into VREST.
+                // Level 8 on the threshold array, then the tie: VTH takes VREST again with no reference
+                // to VBAT, whose refresh level differs from the one that VREST was given at wake-up.
                 case (count)
-                    15'd0: t <= CODE_REST;
-                    15'd1: rst <= 1'b1;
-                    15'd2: rst <= 1'b0;
-                    15'd3: t <= 5'd0;
-                    15'd4: t <= code_threshold;
-                    15'd12: frozen <= 1'b0;
+                    15'd0: t <= 5'd0;
+                    15'd1: tie <= 1'b1;
+                    15'd2: tie <= 1'b0;
+                    15'd3: t <= code_threshold;
+                    15'd11: frozen <= 1'b0;
                     default: ;
                 endcase
             end

@@ -7,7 +7,7 @@ module sequencer_tb;
     localparam int READY_CYCLE = 256;
     localparam int SECOND = 32768;
     localparam int QUIET_CYCLES = 66;
-    localparam int FREEZE_LAST = 13;           // R5 + 8
+    localparam int FREEZE_LAST = 12;           // R4 + 8
 
     logic clk = 1'b0;
     logic clock_on = 1'b0;
@@ -110,11 +110,10 @@ module sequencer_tb;
         endcase
 
         if (cycle > READY_CYCLE) begin
-            if (refresh_edge(cycle, 1)) model_t = 5'd24;
-            if (refresh_edge(cycle, 2)) model_rst = 1'b1;
-            if (refresh_edge(cycle, 3)) model_rst = 1'b0;
-            if (refresh_edge(cycle, 4)) model_t = 5'd0;
-            if (refresh_edge(cycle, 5)) model_t = 5'd1 + code_used;
+            if (refresh_edge(cycle, 1)) model_t = 5'd0;
+            if (refresh_edge(cycle, 2)) model_tie = 1'b1;
+            if (refresh_edge(cycle, 3)) model_tie = 1'b0;
+            if (refresh_edge(cycle, 4)) model_t = 5'd1 + code_used;
 
             if (!frozen_edge(cycle)) begin
                 if (cmp_used) begin
@@ -277,22 +276,20 @@ module sequencer_tb;
     // REFRESH CHECK
     task automatic check_refresh(int start, logic [3:0] code);
         to_cycle(start);
-        expect_value("rst", rst, 0, start);
+        expect_value("tie", tie, 0, start);
         to_cycle(start + 1);
-        expect_value("t", t, 24, start + 1);
-        expect_value("rst", rst, 0, start + 1);
+        expect_value("t", t, 0, start + 1);
+        expect_value("tie", tie, 0, start + 1);
         to_cycle(start + 2);
-        expect_value("t", t, 24, start + 2);
-        expect_value("rst", rst, 1, start + 2);
+        expect_value("tie", tie, 1, start + 2);
+        expect_value("t", t, 0, start + 2);
         to_cycle(start + 3);
-        expect_value("rst", rst, 0, start + 3);
-        expect_value("t", t, 24, start + 3);
+        expect_value("tie", tie, 0, start + 3);
+        expect_value("t", t, 0, start + 3);
         to_cycle(start + 4);
-        expect_value("t", t, 0, start + 4);
-        to_cycle(start + 5);
-        expect_value("t", t, 5'd1 + code, start + 5);
-        expect_value("tie", tie, 0, start + 5);
-        expect_value("set", set, 0, start + 5);
+        expect_value("t", t, 5'd1 + code, start + 4);
+        expect_value("rst", rst, 0, start + 4);
+        expect_value("set", set, 0, start + 4);
     endtask
 
     int refresh_at;
@@ -363,8 +360,8 @@ module sequencer_tb;
         to_cycle(refresh_at + FREEZE_LAST + 2);
         if (last_detect >= refresh_at)
             fail("detect moved while frozen with the comparator toggling");
-        if (last_tie >= refresh_at || last_set >= refresh_at)
-            fail("rest array touched by the refresh");
+        if (last_rst >= refresh_at || last_set >= refresh_at)
+            fail("rst or set moved by the refresh");
 
         // Second refresh with detect high and its 2 ms low count running into the freeze
         refresh_at += SECOND;
