@@ -78,9 +78,13 @@ module sequencer (
                     t <= 5'd0;
                 end
                 15'd5: bias_en <= 1'b1;
-                15'd6: hold <= 1'b0;
-                15'd38: tie <= 1'b0;
-                15'd39: t <= code_threshold;
+                // The OTAs settle for a millisecond as followers on the hold node before their loops
+                // close, since a hold that opens while they start up sends their start-up swing into C3.
+                // The tie opens first, while all is quiet: opened during the OTAs' transient, it would leave
+                // VREST with part of their gate charge for good.
+                15'd36: tie <= 1'b0;
+                15'd37: hold <= 1'b0;
+                15'd38: t <= code_threshold;
                 15'd256: begin
                     ready <= 1'b1;
                     count <= 15'd0;

@@ -45,6 +45,12 @@ xoc1 o1 cn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 
 xoc2 o1 cn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58                ; unit
 xoc3 o1 cn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58                ; unit
 
+* PAIR CLAMPS
+* In power-down the NMOS pair's tail is held at vbat and the PMOS pair's at vss, which keeps both pairs off
+* and makes their gate charge on VTH the same at every wake-up refresh, when VTH is tied to VREST.
+xclampn tn pd_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; minimum, long for leakage
+xclampp tp pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42           ; minimum, long for leakage
+
 * POWER-DOWN CLAMP
 xclamp o1 pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; minimum, only holds o1 low
 
