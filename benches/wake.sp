@@ -27,7 +27,7 @@ bdrop drop 0 v='v(ready) < vddl/2 ? 1 : 0'
 
 .tran 20u 1.18 0 20u
 .save v(ready) v(detect) v(awake) v(early) v(drop) v(dev1) v(dev2)
-.meas tran t_awake when v(awake)=0.5 rise=last from=1.16
+.meas tran t_awake when v(awake)=0.5 rise=last
 .meas tran awake_end find v(awake) at=1.18
 * A channel that is not awake at the end of the run reads 1000 ms.
 .meas tran t_wake_ms param='awake_end > 0.5 ? (t_awake - 1.16)*1e3 : 1000'
