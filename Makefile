@@ -1,7 +1,7 @@
 CONFIG := signoff/swellsense.toml
 VVP := build/rtl/sequencer.vvp
 
-.PHONY: all rtl rtl-test channel test clean
+.PHONY: all rtl rtl-test channel plots test clean
 
 all: rtl
 
@@ -21,6 +21,10 @@ rtl-test: rtl
 # CHANNEL AT THE TYPICAL CORNER
 channel: rtl
 	signoff sim $(CONFIG) channel --corner tt
+
+# DATASHEET CURVES
+plots: rtl
+	python3 scripts/plots.py
 
 # SIGN-OFF
 test: rtl

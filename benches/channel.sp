@@ -21,21 +21,35 @@ vsrc source 0 pwl(0 0
 
 .include frontend.inc
 
+* DETECT EDGES
+* A copy of detect through 10 us makes one pulse of 10 us * ln 2 on edge for each rising edge, so the integral of
+* edge over a window, divided by that, counts the detects in it. The copy loads nothing of the channel.
+bcopy copy 0 v='v(detect)'
+rlate copy late 10k
+clate late 0 1n
+bedge edge 0 v='(v(detect) > vddl/2) && (v(late) < vddl/2) ? 1 : 0'
+
 * DECISIONS
+* The windows cover all the time after each ready: no detect from the battery step (20 ms) or without signal, one
+* for the code-0 triangle, none for the two 1.0 mV triangles at code 15, one for each 6.4 mV triangle.
 .tran 20u 545m 0 20u
-.meas tran ready_a find v(ready) at=19m
-.meas tran ready_b find v(ready) at=179m
-.meas tran seen_step max v(detect) from=20m to=65m
-.meas tran seen_small0 max v(detect) from=70m to=125m
-.meas tran seen_small15a max v(detect) from=180m to=275m
-.meas tran seen_small15b max v(detect) from=280m to=375m
-.meas tran seen_large15a max v(detect) from=380m to=475m
-.meas tran seen_large15b max v(detect) from=480m to=545m
-.meas tran wrong_decisions param='(ready_a < vddl/2) + (ready_b < vddl/2) + (seen_step > vddl/2) + (seen_small0 < vddl/2)
-+ + (seen_small15a > vddl/2) + (seen_small15b > vddl/2) + (seen_large15a < vddl/2) + (seen_large15b < vddl/2)'
+.meas tran ready_a find v(ready) at=9m
+.meas tran ready_b find v(ready) at=159m
+.meas tran edges_step integ v(edge) from=9m to=70m
+.meas tran edges_small0 integ v(edge) from=70m to=130m
+.meas tran edges_small15 integ v(edge) from=159m to=380m
+.meas tran edges_large15a integ v(edge) from=380m to=480m
+.meas tran edges_large15b integ v(edge) from=480m to=545m
+.meas tran detects_step param='floor(edges_step/(10k*1n*ln(2)) + 0.5)'
+.meas tran detects_small0 param='floor(edges_small0/(10k*1n*ln(2)) + 0.5)'
+.meas tran detects_small15 param='floor(edges_small15/(10k*1n*ln(2)) + 0.5)'
+.meas tran detects_large15a param='floor(edges_large15a/(10k*1n*ln(2)) + 0.5)'
+.meas tran detects_large15b param='floor(edges_large15b/(10k*1n*ln(2)) + 0.5)'
+.meas tran wrong_decisions param='(ready_a < vddl/2) + (ready_b < vddl/2) + detects_step + abs(detects_small0 - 1)
++ + detects_small15 + abs(detects_large15a - 1) + abs(detects_large15b - 1)'
 .meas tran out2_rest find v(out2) at=65m
 .meas tran vth_code15 find v(xchan.vth) at=175m
 .meas tran vrest_end find v(xchan.vrest) at=545m
 
-.save v(ready) v(detect) v(out2) v(out1) v(xchan.vth) v(xchan.vrest)
+.save v(ready) v(detect) v(edge) v(out2) v(xchan.vth) v(xchan.vrest)
 .end

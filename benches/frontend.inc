@@ -26,6 +26,11 @@ r3 n3 in2 2meg
 r4 out2 in2 46.5meg
 cl out2 0 50p
 
+* OPERATING POINT
+* With gmin at 1e-15 S the switched nodes leave the operating point nearly singular; a 1e15 Ohm shunt on every node
+* lets it converge and leaks 0.8 fA from VREST, about 25 uV/s.
+.option rshunt=1e15
+
 * SEQUENCER
 .include logic.inc
 
@@ -33,7 +38,8 @@ cl out2 0 50p
 * The run starts in power-down with the external capacitors, the hold node and both top plates near the levels
 * that a long active period leaves. The rest level that a refresh gives lies some tens of millivolts above VBAT/4,
 * since the OTA and comparator inputs add to the top plates, so from the first bias release until tprime
-* (after the first ready) ideal trackers hold the inner nodes of C1, C5 and C3 at VREST. They are bench parts on board nodes only, and they
+* (after the first ready) ideal trackers hold the inner nodes of C1, C5 and C3 at VREST. They leave each stage off by
+* its OTA's offset times its DC noise gain when they open. They are bench parts on board nodes only, and they
 * open before anything is measured.
 bprime1 track1 0 v='v(xchan.vrest)'
 bprime5 track5 0 v='v(xchan.vrest)'

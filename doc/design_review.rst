@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit work. Each line below is a failing case that a
-reviewer worked through the plan, with its severity, the fix taken and the test or run that covers it now.
-"Not yet covered" names the later work that will cover it.
+Each line below is a failing case found by reading the plan, with its severity, the fix taken and the test or
+run that covers it now. "Not yet covered" names the later work that will cover it.
 
 Plan review
 -----------
@@ -40,17 +39,17 @@ Plan review
        5 mV at out2 at ready.
      - serious
      - Single-pole stage 2 (2.3 ms), ready at cycle 256.
-     - wake bench at each corner; the mismatch run of the wake bench is not yet made
+     - wake bench at each corner (wake_time, missed); the mismatch run of the wake bench is not yet made
    * - 5
      - The tie opened and the threshold code stepped on one edge through separate level shifters.
      - serious
      - One action per clock edge, each switch opening before the next closes.
-     - sequencer testbench (order of every control edge); logic_bench row not yet wired
+     - sequencer testbench, row logic_bench (order and cycle of every control edge)
    * - 6
      - Junction leakage droops VREST and VTH by millivolts a second; a wake-up amplifies a VREST step about 60 times.
      - serious
      - Arrays of 32 pF, at most two switches on VREST, threshold refreshed every second.
-     - droop bench (project rows) at tt; ff_hot not yet run. See also the second review, cases 2 and 4.
+     - droop bench, rows rest_droop and threshold_droop (both missed at ff_hot); see the second review, cases 2 and 4
    * - 7
      - Decks that start with the tied node wherever off-currents leave it need up to a second of priming.
      - serious
@@ -60,7 +59,7 @@ Plan review
      - Nothing defines the sequencer at power-up with pd low.
      - serious
      - pd must be high while VDDL comes up (datasheet interface rule); pd clears the sequencer asynchronously.
-     - sequencer testbench reset test; logic_reset row not yet wired
+     - sequencer testbench, row logic_reset
    * - 9
      - The power-down row does not exclude the reference, and pulling vbn low leaves 20 nA flowing.
      - serious
@@ -91,3 +90,46 @@ Plan review
      - minor
      - Gain into the real load is budgeted at 65 dB; the model takes the gain from the OTA bench.
      - ota_loop prints the open-loop gain; model_threshold not yet built
+
+Second review
+-------------
+
+A second reading of the plan, with no simulation behind it, gave four cases. Each was then run on the first-cut
+circuit at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The one-second refresh leaves VTH at VREST for a few cycles; offset or noise then decides cmp, and detect
+       would hold high for 2 ms.
+     - serious
+     - detect is frozen and cmp ignored from the start of each refresh until eight cycles after the threshold
+       steps again.
+     - refresh bench (row refresh_quiet: two refreshes with a silent electrode, no detect); sequencer testbench
+   * - 2
+     - Closing the tie while active shares the arrays' droop difference with VREST, and the channel amplifies a
+       VREST step about 900 times.
+     - serious
+     - Not fixed. Refreshing VTH alone from VBAT was tried and fails, since its level sits 95 mV below VREST. The
+       refresh ties VTH to VREST as planned. Each second VREST steps by half the arrays' droop difference.
+     - refresh bench (row refresh_rest_shift, 36 uV at tt); ff_hot not yet run; on the open list
+   * - 3
+     - C1 keeps the old rest through power-down, so a refresh that moves VREST (a changed VBAT, or out2 at a rail
+       when pd rises) leaves an error that stage 1 amplifies at ready.
+     - serious
+     - Not fixed. The OTA tails and pair drains are now clamped in power-down, so that the refresh level no longer
+       depends on how long the channel was down; a changed VBAT still moves it.
+     - wake bench (wake_time, missed at tt); on the open list
+   * - 4
+     - VREST is never restored while active, so a heart that needs no pacing loses its rest level in minutes at
+       ff_hot.
+     - serious
+     - Not fixed; needs a slow restore of VREST from VBAT/4 while active.
+     - droop bench (rest_droop: 1.66 mV in one second at ff_hot); on the open list

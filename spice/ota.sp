@@ -17,6 +17,13 @@ xclamp tail pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 p
 xclampi vi pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42          ; pair drains too, for the same reason
 xclampm mirror pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42        ; pair drains too, for the same reason
 
+* VI CATCH
+* When stage 2 is driven hard the mirror side turns off, vi would rise to the tail and the tail to vbat, and the
+* pair's gate would kick VREST by tens of mV, which stage 1 amplifies back into stage 2. This PMOS, with its gate
+* on vbn, catches vi near 1.5 V, so the tail stays near its working level. At rest vi sits within 0.1 V of vbn and
+* the catch passes nothing that moves the offset.
+xcatch vss vbn vi vi sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58                ; 10 nA at Vsg near 0.8 V, off at rest
+
 * FIRST-STAGE LOAD
 * Four 20 um devices in series act as one of L = 80 um. Moderate inversion and a large area keep the
 * load's noise and mismatch below those of the pair.

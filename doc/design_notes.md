@@ -21,6 +21,19 @@ that made it; `sim BENCH C` stands for `signoff sim signoff/swellsense.toml BENC
 - **Large OTA input pair.** The first pair (1200 um2 a side) gave 0.66 mV offset sigma, but its gate charge on VREST
   is what made the refresh level move. It is now 400 um2 a side: OTA offset is blocked by C1 and C3, and what the
   hold leaves of it decays before ready.
+- **A loop through VREST made the channel ring.** When stage 2 is driven to a rail, OTA2's mirror side turns off,
+  vi rises to the tail and the tail to vbat; the pair's gate then lifts VREST by 22 mV, stage 1 amplifies that into
+  stage 2, and out2 swung between the rails for 30 ms after each 6.4 mV triangle and after a wake-up, with up to
+  three detects for one beat (channel bench at tt, drawn with scripts/plots.py). Fix: a PMOS with its gate on vbn
+  catches vi near 1.5 V, so the tail stays near its working level. A first catch with its gate on vss passed tens
+  of pA at rest, which moved the offset to 0.44 mV and the gain to 68 dB; on vbn it leaves -25 uV and 76.6 dB, as
+  before (sim ota_loop tt).
+- **The channel bench missed those detects.** Its windows opened 20 ms after the second ready and it took only the
+  peak of detect, so neither a false detect after a wake-up nor a second detect for one beat was counted. Fix: the
+  windows cover all the time after each ready, and the bench counts rising edges of detect in each.
+- **Trackers on the OTA nodes did not settle.** Trackers that held C1 and C5 at in1 gave stage 1 no restoring
+  force, and trackers on out1 and out2 left both stages 90 mV from rest; both were dropped. The trackers hold VREST,
+  which leaves each stage off by its OTA's offset times its DC noise gain when they open (about 1 mV at out1 at tt).
 - **Active threshold refresh lifted VTH above VBAT.** rst closed before the bottom plates rose, so VTH reached
   3.39 V, forward-biased the tie's PMOS drain and pushed 71 mV into VREST (run of the wake bench at tt). Fix: the
   bottoms rise first. This order was then replaced, see the next entry.
