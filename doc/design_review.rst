@@ -119,7 +119,7 @@ circuit at the typical corner.
      - serious
      - Not fixed. Refreshing VTH alone from VBAT was tried and fails, since its level sits 95 mV below VREST. The
        refresh ties VTH to VREST as planned. Each second VREST steps by half the arrays' droop difference.
-     - refresh bench (row refresh_rest_shift, 36 uV at tt); ff_hot not yet run; on the open list
+     - refresh bench (row refresh_rest_shift, 43 uV at tt); ff_hot not yet run; on the open list
    * - 3
      - C1 keeps the old rest through power-down, so a refresh that moves VREST (a changed VBAT, or out2 at a rail
        when pd rises) leaves an error that stage 1 amplifies at ready.

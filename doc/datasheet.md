@@ -66,10 +66,29 @@ hold and join switches hold in1, out1, in2 and out2 at VREST, and ready and dete
 
 ## Characteristics
 
-Figures from `make test` (signoff run of signoff/swellsense.toml), schematic netlists, run of 2026-12-22. tt is
+Figures from `make test` (signoff run of signoff/swellsense.toml) on commit 0e0dbf6, 2026-12-23 00:11 UTC,
+schematic netlists. tt is
 2.8 V and 27 C; ss_cold is 2.0 V and 0 C; ff_hot is 2.8 V and 70 C.
 
-CHARACTERISTICS_TABLE
+| parameter | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| battery current, active (nA) | 222.7 | | | at most 400, tt |
+| battery current, power-down (nA) | | | 0.14 | at most 10, ff_hot |
+| OTA quiescent current, each (nA) | 85.0 | 75.7 | 86.9 | |
+| OTA phase margin, gain 20 into 50 pF (deg) | 61.3 | 63.2 | 59.2 | at least 50 |
+| OTA unity-gain frequency of that loop (Hz) | 2313 | 2030 | 2302 | |
+| stage-1 loop phase margin (deg) | 88.6 | 87.8 | 89.2 | at least 50 |
+| comparator offset, mean and 3 sigma of 30 samples (mV) | -10.0 to 9.2 | -9.2 to 10.7 | -10.3 to 5.4 | within 15 |
+| comparator delay, 100 mV step, 15 mV overdrive (us) | 23.0 | 27.5 | 22.7 | at most 40 (stretch) |
+| noise from 70 to 200 Hz, electrode-referred (uVrms) | 7.6 | 7.3 | 8.6 | at most 12 (stretch) |
+| peak gain, electrode to out2 | 665 | 667 | 661 | 660 (plan) |
+| 3 dB edges of the channel (Hz) | 45.5, 289 | 45.6, 280 | 45.3, 287 | |
+| three 1.0 mV triangles at code 0, detected | 3 | 3 | 3 | 3 |
+| VREST droop over 1 s (uV) | 11 | | -1662 | within 80 (own row) |
+| VTH - VREST droop over 1 s (uV) | 88 | | 1376 | within 1000 (own row) |
+
+Every figure is from that run: the OTA current and loop frequency are printed by the ota_loop bench, the gain and
+edges by the noise bench.
 
 ## Curves
 

@@ -40,18 +40,19 @@ that made it; `sim BENCH C` stands for `signoff sim signoff/swellsense.toml BENC
 - **VTH refreshed from VBAT alone lands 95 mV below VREST.** The two arrays carry different gate loads, so the
   threshold at code 0 became -8 mV after the first one-second refresh and the comparator fired on a silent electrode
   (sim refresh tt). Fix: the refresh takes the threshold array to level 8 and closes the tie, as the plan first had
-  it, so VTH takes VREST again. The step that this gives VREST (36 uV at tt, sim refresh tt) is the open case 2 of the
+  it, so VTH takes VREST again. The step that this gives VREST (43 uV at tt, make test on 0e0dbf6) is the open case 2 of the
   second review.
 - **OTA start-up swing reached C3.** With hold opening one cycle after the bias, the OTAs were still starting and
   out1 swung by 0.9 V into C3. Fix: the OTAs settle as followers on the hold node for a millisecond (hold opens at
   cycle 37), and the tie opens one cycle before that, while everything is quiet.
 - **Wake-up error after a long power-down, open.** After one second of activity and 100 ms of power-down the rest
-  level after the wake-up differs from the one before it by about 4 mV, which stage 1 amplifies into saturation;
-  the outputs are not within 5 mV of rest at ready (wake bench at tt). The cause is not isolated yet. The row
-  wake_time is on the open list.
+  level after the wake-up differs from the one before it. Opening the tie during the OTAs' start-up made that 4 mV;
+  with the order above it is some tenths of a millivolt, which stage 1 amplifies by about 40. At ready out1 and out2
+  are 7.0 and 2.3 mV from rest at tt, 13.9 and 11.2 mV at ss_cold, 56 and 33 mV at ff_hot (make test on 0e0dbf6),
+  against 5 mV, and the wake bench reads 1000 ms at every corner. The row wake_time is on the open list.
 - **Reset switches leaked.** Minimum NMOS switches (L = 0.5 um) leak 33 pA at ff and 70 C with their gate at 0 V;
   with L = 2 um it is about a femtoampere. Every switch on the held nodes and rst are 2 um long.
-- **Droop at ff_hot, open.** VREST droops by 1.66 mV and VTH - VREST by 1.38 mV in one second at ff_hot (full run);
+- **Droop at ff_hot, open.** VREST droops by 1.66 mV and VTH - VREST by 1.38 mV in one second at ff_hot (make test on 0e0dbf6);
   junction leakage of the minimum drains on the top plates is the cause. This is case 4 of the second review.
 
 ## Simulation
@@ -90,4 +91,16 @@ that made it; `sim BENCH C` stands for `signoff sim signoff/swellsense.toml BENC
 
 ## CI
 
-RESULTS_CI
+The CI command (`make test`, the whole `signoff run`) took 3 min 52 s of wall time and 14 min of CPU on 8 cores
+(run on commit 0e0dbf6, 2026-12-23 00:11 UTC). The longest deck is the refresh bench at tt, 171 s of ngspice
+analysis; each wake-bench run takes 113 to 118 s and the channel bench 64 s.
+
+Missed figures in that run:
+
+| row | figure | limit | corner |
+|---|---|---|---|
+| wake_time | 1000 ms (outputs not within 5 mV of rest in the run) | 10 ms | every corner |
+| rest_droop | -1662 uV | within 80 uV | ff_hot |
+| threshold_droop | 1376 uV | within 1000 uV | ff_hot |
+
+The model, agreement and flow rows are not built yet and have no figure.
