@@ -43,7 +43,7 @@ print in_uvrms out_uvrms
 
 * BAND
 * The edges are taken 3 dB below the peak, not at the pole frequencies of the network.
-save v(out2)
+save v(out2) v(out1) v(sig)
 ac dec 200 1 10k
 let gain = mag(v(out2))
 meas ac peak_gain max gain
@@ -51,6 +51,15 @@ meas ac gain_120 find gain at=120
 let edge = peak_gain/sqrt(2)
 meas ac f_low_hz when gain=$&edge rise=1
 meas ac f_high_hz when gain=$&edge fall=1
+
+* POLES
+* Each stage is taken alone: the 200 Hz low-pass of stage 1 where its phase, less the inversion, falls through
+* -45 deg, and the 70 Hz high-pass of stage 2 where its phase falls through +45 deg. Stage 1's own loop, which
+* crosses over near 550 Hz, adds lag at 200 Hz, so its figure lies below the network's pole.
+let stage1_phase = 180/pi*ph(-v(out1)/v(sig))
+let stage2_phase = 180/pi*ph(-v(out2)/v(out1))
+meas ac f_pole_lp_hz when stage1_phase=-45 fall=1
+meas ac f_pole_hp_hz when stage2_phase=45 fall=1
 .endc
 
 .end

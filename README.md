@@ -69,3 +69,5 @@ Build the sequencer and run the whole channel at the typical corner:
 Run the tests (every bench at every corner of its rows, then the open list):
 
     make test
+
+`make plots` draws the datasheet's curves; it needs matplotlib (pip install matplotlib).

@@ -83,12 +83,14 @@ schematic netlists. tt is
 | noise from 70 to 200 Hz, electrode-referred (uVrms) | 7.6 | 7.3 | 8.6 | at most 12 (stretch) |
 | peak gain, electrode to out2 | 665 | 667 | 661 | 660 (plan) |
 | 3 dB edges of the channel (Hz) | 45.5, 289 | 45.6, 280 | 45.3, 287 | |
+| stage poles at 45 deg phase, low-pass and high-pass (Hz) | 140, 67.6 | | | 200, 70 (network) |
 | three 1.0 mV triangles at code 0, detected | 3 | 3 | 3 | 3 |
 | VREST droop over 1 s (uV) | 11 | | -1662 | within 80 (own row) |
 | VTH - VREST droop over 1 s (uV) | 88 | | 1376 | within 1000 (own row) |
 
 Every figure is from that run: the OTA current and loop frequency are printed by the ota_loop bench, the gain and
-edges by the noise bench.
+edges by the noise bench. The stage poles were added to the noise bench afterwards and are from `signoff sim` of it
+at tt on the next commit; stage 1's own loop adds lag at 200 Hz, which moves its 45 deg point down to 140 Hz.
 
 ## Curves
 
