@@ -39,8 +39,8 @@ cl out2 0 50p
 * that a long active period leaves. The rest level that a refresh gives lies some tens of millivolts above VBAT/4,
 * since the OTA and comparator inputs add to the top plates, so from the first bias release until tprime
 * (after the first ready) ideal trackers hold the inner nodes of C1, C5 and C3 at VREST. They leave each stage off by
-* its OTA's offset times its DC noise gain when they open. They are bench parts on board nodes only, and they
-* open before anything is measured.
+* its OTA's offset times its DC noise gain when they open. They are bench parts on board nodes only, draw nothing
+* from vbat, and open before any detect or wake-up is judged.
 bprime1 track1 0 v='v(xchan.vrest)'
 bprime5 track5 0 v='v(xchan.vrest)'
 bprime3 track3 0 v='v(xchan.vrest)'

@@ -10,8 +10,8 @@ xinp1 vi inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=4
 xinp2 vi inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58            ; finger of the inp side
 
 * POWER-DOWN CLAMPS
-* In power-down the tail and the pair drains are held at vss. The pair's gate charge on VREST then depends on VREST alone while the
-* refresh swings it to VBAT and back, so every refresh lands on the same rest level. A floating tail couples the
+* In power-down the tail and the pair drains are held at vss. The pair's gate charge on VREST then depends on
+* VREST alone while the refresh swings it to VBAT and back, so every refresh lands on the same rest level. A floating tail couples the
 * swing into the inverting input and makes the rest level depend on how long the channel was powered down.
 xclamp tail pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42          ; minimum, long for leakage
 xclampi vi pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42          ; pair drains too, for the same reason
