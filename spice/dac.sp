@@ -6,6 +6,13 @@ xrst vth rst_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12
 xtien vrest tie vth vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; minimum drain on vrest, passes the quarter-rail level
 xtiep vrest tie_b vth vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum drain on vrest, passes vbat during the reset
 
+* LEAKAGE BALANCE
+* The tie's NMOS drain leaks about 16 fA out of each plate at ff and 70 C, twenty times what a PMOS drain of the
+* same size returns from the n-well at VBAT. Each of these PMOS has every terminal on its plate, so it adds only a
+* p+ junction to the n-well, sized to return what the plate loses. At 27 C every junction here leaks under 0.1 fA.
+xbalr vrest vrest vrest vbat sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; returns the tie's loss on vrest
+xbalt vth vth vth vbat sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58       ; on vth, where rst's PMOS already returns part
+
 * BOTTOM-PLATE DRIVERS
 xpset set set_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; charges 24 pF in about 1 us; alike for every group
 xnset set set_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; pulls the plates to vss

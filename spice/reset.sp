@@ -1,14 +1,18 @@
-.subckt reset vss vrest in1 out1 in2 out2 hold join
+.subckt reset vss in1 out1 rc1 in2 out2 rc3 hold recharge
 
 * HOLD SWITCHES
-* Every node held here sits near vrest, a quarter of the battery, so NMOS switches pass it at any corner.
-* L = 2 um keeps their off current near a femtoampere at ff and 70 C, where 0.5 um leaks tens of pA.
-xi1 in1 hold held vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; minimum junctions on in1
-xo1 out1 hold held vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum junctions on out1
-xi2 in2 hold held vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; minimum junctions on in2
-xo2 out2 hold held vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum junctions on out2
+* hold ties each OTA's inverting input to its output, so each OTA runs as a follower on its own island.
+* Only the R1b and R3 currents pass here, so minimum devices do.
+xi1 in1 hold out1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; island 1, small charge onto in1
+xi2 in2 hold out2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; island 2, small charge onto in2
 
-* JOIN
-xj held join vrest vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; one minimum drain on vrest, long for leakage
+* RECHARGE PATHS
+* The follower drives C1 and C3 through these. The resistor puts a zero from the path and C1 below the follower's
+* crossover, which a switch alone would leave too high at normal bias. An island above the follower's level is
+* pulled down with the follower side as source, so NMOS alone passes every case.
+xp1 out1 path1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=2                                             ; 6.3 kOhm at tt
+xr1 rc1 recharge path1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 3.3 kOhm at ss, 0 C, 2.0 V
+xp3 out2 path3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=2                                             ; as xp1
+xr3 rc3 recharge path3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; as xr1
 
 .ends reset

@@ -4,10 +4,15 @@
 module sequencer_tb;
 
     localparam real PERIOD = 30517.578;        // 32.768 kHz, in ns
-    localparam int READY_CYCLE = 256;
-    localparam int SECOND = 32768;
-    localparam int QUIET_CYCLES = 66;
-    localparam int FREEZE_LAST = 12;           // R4 + 8
+    localparam int THRESHOLD_EDGE = 43;
+    localparam int HOLD_EDGE = 200;
+    localparam int READY_EDGE = 299;
+    localparam int SETTLE_CYCLES = 99;         // 3.02 ms from hold opening to ready
+    localparam int REFRESH_LEAD = 3;           // refresh edges ahead of table edge 0
+    localparam int REFRESH_PERIOD = 65536;     // 2 s
+    localparam int REFRESH_WAIT = 2048;        // 62.5 ms
+    localparam int QUIET_CYCLES = 66;          // 2 ms
+    localparam int NONE = -1000000;
 
     logic clk = 1'b0;
     logic clock_on = 1'b0;
@@ -15,17 +20,17 @@ module sequencer_tb;
     logic [3:0] c = 4'd5;
     logic cmp = 1'b0;
 
-    logic bias_en, hold, join_rest, rst, tie, set, ready, detect;
+    logic bias_en, boost, hold, recharge, rst, tie, set, ready, detect;
     logic [4:0] t;
 
     int failures = 0;
     int unknown_outputs = 0;
-    logic [12:0] unknown_seen = '0;
+    logic [13:0] unknown_seen = '0;
     logic pd_seen = 1'b0;
 
     sequencer dut (
         .clk(clk), .pd(pd), .c(c), .cmp(cmp),
-        .bias_en(bias_en), .hold(hold), .join_rest(join_rest), .rst(rst),
+        .bias_en(bias_en), .boost(boost), .hold(hold), .recharge(recharge), .rst(rst),
         .tie(tie), .set(set), .t(t), .ready(ready), .detect(detect)
     );
 
@@ -35,39 +40,37 @@ module sequencer_tb;
     end
 
     // REFERENCE MODEL
-    // Clock edges are numbered from the release of pd. Edges -2 and -1 pass the
-    // release through its synchroniser, and edge 0 takes the first action.
+    // Clock edges are numbered from the release of pd. Edges -2 and -1 pass the release through its
+    // synchroniser, and edge 0 takes the first action of the wake-up table. A refresh that starts at edge r
+    // runs the table from edge r + 3.
     int cycle;
+    int table_zero;                            // edge of table edge 0 in the latest sequence
+    int refresh_at;                            // first edge of the latest refresh
+    int fell_at;                               // detect fall that a refresh is waiting on
     int low_run;
-    logic [3:0] code_history [0:1];
-    logic cmp_history [0:1];
-    logic model_bias_en, model_hold, model_join, model_rst, model_tie, model_set;
+    logic model_sequencing;
+    logic [3:0] code_samples [0:2];            // newest first
+    logic [3:0] model_accepted;
+    logic cmp_samples [0:1];
+    logic model_bias_en, model_boost, model_hold, model_recharge, model_rst, model_tie, model_set;
     logic model_ready, model_detect;
     logic [4:0] model_t;
 
-    function automatic logic frozen_edge(int n);
-        int since_ready, phase;
-        since_ready = n - READY_CYCLE;
-        phase = since_ready % SECOND;
-        return since_ready > SECOND && phase >= 1 && phase <= FREEZE_LAST;
-    endfunction
-
-    function automatic logic refresh_edge(int n, int step);
-        int since_ready;
-        since_ready = n - READY_CYCLE;
-        return since_ready >= SECOND && since_ready % SECOND == step;
-    endfunction
-
     task automatic model_clear();
         cycle = -3;
+        table_zero = 0;
+        refresh_at = NONE;
+        fell_at = NONE;
         low_run = 0;
-        code_history[0] = 4'd0;
-        code_history[1] = 4'd0;
-        cmp_history[0] = 1'b0;
-        cmp_history[1] = 1'b0;
+        model_sequencing = 1'b1;
+        for (int i = 0; i < 3; i++) code_samples[i] = 4'd0;
+        model_accepted = 4'd0;
+        cmp_samples[0] = 1'b0;
+        cmp_samples[1] = 1'b0;
         model_bias_en = 1'b0;
+        model_boost = 1'b0;
         model_hold = 1'b1;
-        model_join = 1'b1;
+        model_recharge = 1'b1;
         model_rst = 1'b0;
         model_tie = 1'b0;
         model_set = 1'b0;
@@ -80,49 +83,70 @@ module sequencer_tb;
         logic [3:0] code_used;
         logic cmp_used;
 
-        code_used = code_history[1];
-        cmp_used = cmp_history[1];
-        code_history[1] = code_history[0];
-        code_history[0] = c;
-        cmp_history[1] = cmp_history[0];
-        cmp_history[0] = cmp;
+        // Synchronisers
+        code_used = model_accepted;
+        if (code_samples[1] == code_samples[2]) model_accepted = code_samples[1];
+        code_samples[2] = code_samples[1];
+        code_samples[1] = code_samples[0];
+        code_samples[0] = c;
+        cmp_used = cmp_samples[1];
+        cmp_samples[1] = cmp_samples[0];
+        cmp_samples[0] = cmp;
         cycle++;
 
-        case (cycle)
-            0: model_join = 1'b0;
-            1: begin
-                model_tie = 1'b1;
-                model_set = 1'b1;
-                model_t = 5'd24;
-            end
-            2: model_rst = 1'b1;
-            3: model_rst = 1'b0;
-            4: begin
-                model_set = 1'b0;
-                model_t = 5'd0;
-            end
-            5: model_bias_en = 1'b1;
-            37: model_hold = 1'b0;
-            36: model_tie = 1'b0;
-            38: model_t = 5'd1 + code_used;
-            READY_CYCLE: model_ready = 1'b1;
-            default: ;
-        endcase
+        // Refresh triggers
+        if (!model_sequencing && (cycle == table_zero + READY_EDGE + REFRESH_PERIOD
+                                  || cycle == fell_at + REFRESH_WAIT)) begin
+            model_sequencing = 1'b1;
+            refresh_at = cycle;
+            table_zero = cycle + REFRESH_LEAD;
+            fell_at = NONE;
+            model_hold = 1'b1;
+            model_recharge = 1'b1;
 
-        if (cycle > READY_CYCLE) begin
-            if (refresh_edge(cycle, 1)) model_t = 5'd0;
-            if (refresh_edge(cycle, 2)) model_tie = 1'b1;
-            if (refresh_edge(cycle, 3)) model_tie = 1'b0;
-            if (refresh_edge(cycle, 4)) model_t = 5'd1 + code_used;
-
-            if (!frozen_edge(cycle)) begin
-                if (cmp_used) begin
-                    low_run = 0;
-                    model_detect = 1'b1;
-                end else if (low_run < QUIET_CYCLES) begin
-                    low_run++;
-                    if (low_run == QUIET_CYCLES) model_detect = 1'b0;
+        // Wake-up table
+        end else if (model_sequencing) begin
+            if (cycle == refresh_at + 1) model_bias_en = 1'b0;
+            if (cycle == refresh_at + 2) model_t = 5'd0;
+            case (cycle - table_zero)
+                0: begin
+                    model_tie = 1'b1;
+                    model_set = 1'b1;
+                    model_t = 5'd24;
                 end
+                1: model_rst = 1'b1;
+                2: model_rst = 1'b0;
+                3: begin
+                    model_set = 1'b0;
+                    model_t = 5'd0;
+                end
+                4: begin
+                    model_bias_en = 1'b1;
+                    model_boost = 1'b1;
+                end
+                40: model_boost = 1'b0;
+                42: model_tie = 1'b0;
+                THRESHOLD_EDGE: model_t = 5'd1 + code_used;
+                199: model_recharge = 1'b0;
+                HOLD_EDGE: model_hold = 1'b0;
+                READY_EDGE: begin
+                    model_ready = 1'b1;
+                    model_sequencing = 1'b0;
+                    low_run = 0;
+                end
+                default: ;
+            endcase
+
+        // Detect
+        end else if (cmp_used) begin
+            low_run = 0;
+            model_detect = 1'b1;
+            fell_at = NONE;
+        end else if (low_run < QUIET_CYCLES) begin
+            low_run++;
+            if (low_run == QUIET_CYCLES && model_detect) begin
+                model_detect = 1'b0;
+                fell_at = cycle;
             end
         end
     endtask
@@ -133,12 +157,12 @@ module sequencer_tb;
     end
 
     // COMPARISON
-    function automatic logic [12:0] outputs();
-        return {bias_en, hold, join_rest, rst, tie, set, t, ready, detect};
+    function automatic logic [13:0] outputs();
+        return {bias_en, boost, hold, recharge, rst, tie, set, t, ready, detect};
     endfunction
 
-    function automatic logic [12:0] expected();
-        return {model_bias_en, model_hold, model_join, model_rst, model_tie, model_set,
+    function automatic logic [13:0] expected();
+        return {model_bias_en, model_boost, model_hold, model_recharge, model_rst, model_tie, model_set,
                 model_t, model_ready, model_detect};
     endfunction
 
@@ -148,10 +172,10 @@ module sequencer_tb;
     endtask
 
     task automatic compare(string where);
-        logic [12:0] got;
+        logic [13:0] got;
         got = outputs();
         if (pd_seen) begin
-            for (int i = 0; i < 13; i++) begin
+            for (int i = 0; i < 14; i++) begin
                 if ((got[i] === 1'bx || got[i] === 1'bz) && !unknown_seen[i]) begin
                     unknown_seen[i] = 1'b1;
                     unknown_outputs++;
@@ -162,35 +186,103 @@ module sequencer_tb;
             fail($sformatf("%s: outputs %b, model %b", where, got, expected()));
     endtask
 
-    always @(negedge clk) if (pd_seen) compare("mid-cycle");
+    // CHANGE LOG
+    // Every output change, noted at the falling clock edge after it in the order of the port list, with the
+    // model cycle of the edge that made it. The log restarts at each release of pd.
+    localparam int OUTPUTS = 10;
 
-    // EDGE LOG
-    // Model cycle of the latest change of each output.
-    int last_bias_en, last_hold, last_join, last_rst, last_tie, last_set, last_t;
-    int last_ready, last_detect;
+    int log_cycle[$];
+    string log_name[$];
+    int log_value[$];
+    logic [4:0] logged [0:OUTPUTS-1];
 
-    always @(bias_en) last_bias_en = cycle;
-    always @(hold) last_hold = cycle;
-    always @(join_rest) last_join = cycle;
-    always @(rst) last_rst = cycle;
-    always @(tie) last_tie = cycle;
-    always @(set) last_set = cycle;
-    always @(t) last_t = cycle;
-    always @(ready) last_ready = cycle;
-    always @(detect) last_detect = cycle;
+    function automatic string output_name(int i);
+        case (i)
+            0: return "bias_en";
+            1: return "boost";
+            2: return "hold";
+            3: return "recharge";
+            4: return "rst";
+            5: return "tie";
+            6: return "set";
+            7: return "t";
+            8: return "ready";
+            default: return "detect";
+        endcase
+    endfunction
 
-    int early_edges = 0;
-    always @(detect) if (pd_seen && !pd && cycle <= READY_CYCLE) early_edges++;
-    always @(negedge ready) if (pd_seen && !pd) early_edges++;
+    function automatic logic [4:0] output_value(int i);
+        case (i)
+            0: return {4'd0, bias_en};
+            1: return {4'd0, boost};
+            2: return {4'd0, hold};
+            3: return {4'd0, recharge};
+            4: return {4'd0, rst};
+            5: return {4'd0, tie};
+            6: return {4'd0, set};
+            7: return t;
+            8: return {4'd0, ready};
+            default: return {4'd0, detect};
+        endcase
+    endfunction
 
-    task automatic expect_last_edge(string name, int got, int want);
-        if (got != want)
-            fail($sformatf("last edge of %s at cycle %0d, expected %0d", name, got, want));
+    task automatic log_outputs();
+        logic [4:0] value;
+        for (int i = 0; i < OUTPUTS; i++) begin
+            value = output_value(i);
+            if (value !== logged[i]) begin
+                log_cycle.push_back(cycle);
+                log_name.push_back(output_name(i));
+                log_value.push_back(int'(value));
+                logged[i] = value;
+            end
+        end
     endtask
 
-    task automatic expect_value(string name, logic [4:0] got, logic [4:0] want, int at);
-        if (got !== want)
-            fail($sformatf("%s is %0d at cycle %0d, expected %0d", name, got, at, want));
+    task automatic restart_log();
+        log_cycle.delete();
+        log_name.delete();
+        log_value.delete();
+        for (int i = 0; i < OUTPUTS; i++) logged[i] = output_value(i);
+    endtask
+
+    always @(negedge clk) begin
+        if (pd_seen) begin
+            compare("mid-cycle");
+            log_outputs();
+        end
+    end
+
+    // INVARIANTS
+    // detect moves only while ready, with the threshold array at a threshold code (1 to 16) on both sides of
+    // the edge, so never at level 0 or 24.
+    logic detect_before, ready_before;
+    logic [4:0] t_before;
+
+    always @(posedge clk) begin
+        detect_before = detect;
+        ready_before = ready;
+        t_before = t;
+        #1;
+        if (pd_seen && !pd && detect !== detect_before
+                && !(ready_before && t_before >= 5'd1 && t_before <= 5'd16 && t === t_before))
+            fail($sformatf("detect moved with ready %b and t %0d", ready_before, t_before));
+    end
+
+    always @(negedge ready) if (pd_seen && !pd) fail("ready fell without pd");
+
+    logic glitch_case = 1'b0;
+    always @(t) if (glitch_case && (t === 5'd16 || t === 5'd1)) fail($sformatf("glitch code used, t = %0d", t));
+
+    // LOG CHECKS
+    int want_cycle[$];
+    string want_name[$];
+    int want_value[$];
+
+    task automatic want(int at, string name, int value);
+        want_cycle.push_back(at);
+        want_name.push_back(name);
+        want_value.push_back(value);
     endtask
 
     // Returns just after the edge of model cycle n.
@@ -201,7 +293,9 @@ module sequencer_tb;
         end
     endtask
 
+    // Returns at the falling edge before model cycle n, where the stimulus changes.
     task automatic to_negedge_before(int n);
+        if (cycle >= n - 1) fail($sformatf("stimulus for cycle %0d came too late", n));
         while (cycle < n - 1) begin
             @(posedge clk);
             #1;
@@ -209,96 +303,165 @@ module sequencer_tb;
         @(negedge clk);
     endtask
 
+    // Waits until the log holds the changes of edge n.
+    task automatic logged_through(int n);
+        while (cycle <= n) begin
+            @(posedge clk);
+            #1;
+        end
+    endtask
+
+    // Every change from edge first to edge last, in order and nothing else. A refresh starts at edge first
+    // and runs the table from edge zero.
+    task automatic check_sequence(string label, int first, int zero, logic [4:0] threshold, logic refresh,
+                                  int last);
+        int got, hold_fall, ready_rise;
+
+        want_cycle.delete();
+        want_name.delete();
+        want_value.delete();
+        if (refresh) begin
+            want(first, "hold", 1);
+            want(first, "recharge", 1);
+            want(first + 1, "bias_en", 0);
+            want(first + 2, "t", 0);
+        end
+        want(zero, "tie", 1);
+        want(zero, "set", 1);
+        want(zero, "t", 24);
+        want(zero + 1, "rst", 1);
+        want(zero + 2, "rst", 0);
+        want(zero + 3, "set", 0);
+        want(zero + 3, "t", 0);
+        want(zero + 4, "bias_en", 1);
+        want(zero + 4, "boost", 1);
+        want(zero + 40, "boost", 0);
+        want(zero + 42, "tie", 0);
+        want(zero + THRESHOLD_EDGE, "t", threshold);
+        want(zero + 199, "recharge", 0);
+        want(zero + HOLD_EDGE, "hold", 0);
+        if (!refresh) want(zero + READY_EDGE, "ready", 1);
+
+        logged_through(last);
+        got = 0;
+        hold_fall = NONE;
+        ready_rise = NONE;
+        foreach (log_cycle[i]) begin
+            if (log_cycle[i] >= first && log_cycle[i] <= last) begin
+                while (got < want_cycle.size() && want_cycle[got] > last) got++;
+                if (got >= want_cycle.size() || log_cycle[i] != want_cycle[got]
+                        || log_name[i] != want_name[got] || log_value[i] != want_value[got]) begin
+                    if (got < want_cycle.size())
+                        fail($sformatf("%s: %s to %0d at edge %0d, expected %s to %0d at edge %0d", label,
+                                       log_name[i], log_value[i], log_cycle[i] - zero,
+                                       want_name[got], want_value[got], want_cycle[got] - zero));
+                    else
+                        fail($sformatf("%s: extra change, %s to %0d at edge %0d", label,
+                                       log_name[i], log_value[i], log_cycle[i] - zero));
+                    return;
+                end
+                if (log_name[i] == "hold" && log_value[i] == 0) hold_fall = log_cycle[i];
+                if (log_name[i] == "ready" && log_value[i] == 1) ready_rise = log_cycle[i];
+                got++;
+            end
+        end
+        while (got < want_cycle.size() && want_cycle[got] > last) got++;
+        if (got < want_cycle.size()) begin
+            fail($sformatf("%s: missing %s to %0d at edge %0d", label, want_name[got], want_value[got],
+                           want_cycle[got] - zero));
+            return;
+        end
+        if (!refresh && last >= zero + READY_EDGE && ready_rise - hold_fall < SETTLE_CYCLES)
+            fail($sformatf("%s: ready %0d cycles after hold opens", label, ready_rise - hold_fall));
+    endtask
+
+    task automatic check_wake(string label, logic [4:0] threshold);
+        check_sequence(label, 0, 0, threshold, 1'b0, READY_EDGE);
+    endtask
+
+    task automatic check_refresh(string label, int first, logic [4:0] threshold);
+        check_sequence(label, first, first + REFRESH_LEAD, threshold, 1'b1, first + REFRESH_LEAD + READY_EDGE);
+    endtask
+
+    // Nothing may change from edge first to edge last.
+    task automatic check_still(string label, int first, int last);
+        logged_through(last);
+        foreach (log_cycle[i])
+            if (log_cycle[i] >= first && log_cycle[i] <= last) begin
+                fail($sformatf("%s: %s to %0d at cycle %0d", label, log_name[i], log_value[i], log_cycle[i]));
+                return;
+            end
+    endtask
+
+    // Edge of the latest change of one output to one value, or NONE.
+    function automatic int last_change(string name, int value);
+        int at;
+        at = NONE;
+        foreach (log_cycle[i])
+            if (log_name[i] == name && log_value[i] == value) at = log_cycle[i];
+        return at;
+    endfunction
+
+    task automatic expect_edge(string label, int got, int want);
+        if (got != want) fail($sformatf("%s at cycle %0d, expected %0d", label, got, want));
+    endtask
+
+    task automatic expect_value(string name, logic [4:0] got, logic [4:0] want);
+        if (got !== want) fail($sformatf("%s is %0d, expected %0d", name, got, want));
+    endtask
+
+    // STIMULUS TASKS
     task automatic check_cleared(string where);
         #1;
         compare(where);
-        if ({bias_en, hold, join_rest, rst, tie, set, t, ready, detect} !== 13'b0_1_1_0_0_0_00000_0_0)
-            fail($sformatf("%s: outputs not at their reset values", where));
+        if (outputs() !== 14'b0_0_1_1_0_0_0_00000_0_0)
+            fail($sformatf("%s: outputs not at their power-down values", where));
     endtask
 
     task automatic release_pd();
         @(negedge clk);
         #(PERIOD / 5);
         pd = 1'b0;
+        restart_log();
     endtask
 
-    // WAKE-UP SEQUENCE CHECK
-    task automatic check_wake(logic [3:0] code);
-        to_cycle(READY_CYCLE + 4);
-        expect_last_edge("join_rest", last_join, 0);
-        expect_last_edge("rst", last_rst, 3);
-        expect_last_edge("set", last_set, 4);
-        expect_last_edge("bias_en", last_bias_en, 5);
-        expect_last_edge("hold", last_hold, 37);
-        expect_last_edge("tie", last_tie, 36);
-        expect_last_edge("t", last_t, 38);
-        expect_last_edge("ready", last_ready, READY_CYCLE);
-        expect_value("t", t, 5'd1 + code, cycle);
-        if (last_detect >= 0) fail("detect moved during the wake-up");
+    task automatic power_down(string where);
+        #(PERIOD / 3);
+        pd = 1'b1;
+        check_cleared(where);
+        repeat (3) @(posedge clk);
+        check_cleared({where, ", held"});
     endtask
 
-    task automatic check_wake_steps(logic [3:0] code);
-        to_cycle(0);
-        expect_value("join_rest", join_rest, 0, 0);
-        expect_value("tie", tie, 0, 0);
-        to_cycle(1);
-        expect_value("tie", tie, 1, 1);
-        expect_value("set", set, 1, 1);
-        expect_value("t", t, 24, 1);
-        expect_value("rst", rst, 0, 1);
-        to_cycle(2);
-        expect_value("rst", rst, 1, 2);
-        to_cycle(3);
-        expect_value("rst", rst, 0, 3);
-        expect_value("set", set, 1, 3);
-        to_cycle(4);
-        expect_value("set", set, 0, 4);
-        expect_value("t", t, 0, 4);
-        expect_value("bias_en", bias_en, 0, 4);
-        to_cycle(5);
-        expect_value("bias_en", bias_en, 1, 5);
-        expect_value("hold", hold, 1, 5);
-        to_cycle(35);
-        expect_value("tie", tie, 1, 35);
-        to_cycle(36);
-        expect_value("tie", tie, 0, 36);
-        expect_value("hold", hold, 1, 36);
-        to_cycle(37);
-        expect_value("hold", hold, 0, 37);
-        expect_value("t", t, 0, 37);
-        to_cycle(38);
-        expect_value("t", t, 5'd1 + code, 38);
-        to_cycle(READY_CYCLE - 1);
-        expect_value("ready", ready, 0, READY_CYCLE - 1);
-        to_cycle(READY_CYCLE);
-        expect_value("ready", ready, 1, READY_CYCLE);
+    // The comparator is high at the single edge n, so detect rises at n + 2 and falls at n + 68.
+    task automatic cmp_pulse(int n);
+        to_negedge_before(n);
+        cmp = 1'b1;
+        @(negedge clk);
+        cmp = 1'b0;
     endtask
 
-    // REFRESH CHECK
-    task automatic check_refresh(int start, logic [3:0] code);
-        to_cycle(start);
-        expect_value("tie", tie, 0, start);
-        to_cycle(start + 1);
-        expect_value("t", t, 0, start + 1);
-        expect_value("tie", tie, 0, start + 1);
-        to_cycle(start + 2);
-        expect_value("tie", tie, 1, start + 2);
-        expect_value("t", t, 0, start + 2);
-        to_cycle(start + 3);
-        expect_value("tie", tie, 0, start + 3);
-        expect_value("t", t, 0, start + 3);
-        to_cycle(start + 4);
-        expect_value("t", t, 5'd1 + code, start + 4);
-        expect_value("rst", rst, 0, start + 4);
-        expect_value("set", set, 0, start + 4);
+    // c is at glitch for the single edge n and at settled from edge n + 1.
+    task automatic code_glitch(int n, logic [3:0] glitch, logic [3:0] settled);
+        to_negedge_before(n);
+        c = glitch;
+        @(negedge clk);
+        c = settled;
     endtask
 
-    int refresh_at;
+    // A threshold step at edge step takes 8 from a glitch sampled at edge g when g <= step - 5.
+    function automatic logic [4:0] glitch_threshold(int g, int step);
+        return g <= step - 5 ? 5'd9 : 5'd8;
+    endfunction
+
+    int sequence_end;                          // edge where ready rose or would have risen
+    int refresh_at_next;
     int sampled_at;
+    int fall_at;
 
     // STIMULUS
     initial begin
-        // Reset with the clock stopped, so that only the asynchronous clear can act.
+        // Power-down with the clock stopped, so that only the asynchronous clear can act
         #100;
         pd = 1'b1;
         pd_seen = 1'b1;
@@ -310,101 +473,187 @@ module sequencer_tb;
 
         // Wake-up, code 5
         release_pd();
-        check_wake_steps(4'd5);
-        check_wake(4'd5);
+        check_wake("wake-up, code 5", 5'd6);
+        sequence_end = READY_EDGE;
 
         // Single comparator pulse, then chatter, then 2 ms low
-        to_negedge_before(300);
-        cmp = 1'b1;
-        @(negedge clk);
-        cmp = 1'b0;
-        sampled_at = 300;
-        to_cycle(sampled_at + 1);
-        expect_value("detect", detect, 0, cycle);
-        to_cycle(sampled_at + 2);
-        expect_value("detect", detect, 1, cycle);
-
+        cmp_pulse(400);
+        to_cycle(401);
+        expect_value("detect one edge after the synchroniser", detect, 1'b0);
+        to_cycle(402);
+        expect_value("detect after a comparator pulse", detect, 1'b1);
+        sampled_at = 400;
         for (int pulse = 0; pulse < 5; pulse++) begin
-            to_negedge_before(sampled_at + 40);
-            cmp = 1'b1;
-            @(negedge clk);
-            cmp = 1'b0;
             sampled_at += 40;
+            cmp_pulse(sampled_at);
         end
-        if (last_detect != 302) fail("detect fell during chatter");
-        to_cycle(sampled_at + 2 + QUIET_CYCLES - 1);
-        expect_value("detect", detect, 1, cycle);
+        to_cycle(sampled_at + 1 + QUIET_CYCLES);
+        expect_value("detect one edge before 2 ms low", detect, 1'b1);
         to_cycle(sampled_at + 2 + QUIET_CYCLES);
-        expect_value("detect", detect, 0, cycle);
+        expect_value("detect after 2 ms low", detect, 1'b0);
+        expect_edge("detect rise", last_change("detect", 1), 402);
+        fall_at = sampled_at + 2 + QUIET_CYCLES;
 
-        // First refresh with detect low, the comparator toggling while frozen and a late code change
-        refresh_at = READY_CYCLE + SECOND;
+        // Trigger A cancelled by a new detect, then taken after the next fall
         to_negedge_before(1000);
         c = 4'd9;
-        to_negedge_before(refresh_at);
-        fork
-            check_refresh(refresh_at, 4'd9);
-            begin
-                @(negedge clk);
-                for (int i = 1; i <= 10; i++) begin
-                    cmp = (i % 2 == 1);
-                    @(negedge clk);
-                end
-                cmp = 1'b0;
-            end
-            begin
-                // c changes one edge before R5, so the two flops still pass the old code
-                to_negedge_before(refresh_at + 4);
-                c = 4'd12;
-            end
-        join
-        to_cycle(refresh_at + FREEZE_LAST + 2);
-        if (last_detect >= refresh_at)
-            fail("detect moved while frozen with the comparator toggling");
-        if (last_rst >= refresh_at || last_set >= refresh_at)
-            fail("rst or set moved by the refresh");
+        sampled_at = fall_at + 1000;
+        cmp_pulse(sampled_at);
+        fall_at = sampled_at + 2 + QUIET_CYCLES;
+        refresh_at_next = fall_at + REFRESH_WAIT;
 
-        // Second refresh with detect high and its 2 ms low count running into the freeze
-        refresh_at += SECOND;
-        to_negedge_before(refresh_at - 60);
+        // Comparator toggling through the refresh, a code change one edge before the threshold step, and the
+        // comparator high from just before the edge where ready would rise
+        for (int i = 0; i < 20; i += 2) cmp_pulse(refresh_at_next - 2 + i);
+        cmp_pulse(refresh_at_next + REFRESH_LEAD + 20);
+        to_negedge_before(refresh_at_next + REFRESH_LEAD + THRESHOLD_EDGE - 1);
+        c = 4'd12;
+        for (int i = 1; i < 6; i++) cmp_pulse(refresh_at_next + REFRESH_LEAD + 20 + 50 * i);
+        to_negedge_before(refresh_at_next + REFRESH_LEAD + READY_EDGE - 4);
         cmp = 1'b1;
-        @(negedge clk);
-        cmp = 1'b0;
-        check_refresh(refresh_at, 4'd12);
-        to_cycle(refresh_at + FREEZE_LAST);
-        expect_value("detect", detect, 1, cycle);
-        to_cycle(refresh_at - 60 + 2 + QUIET_CYCLES + FREEZE_LAST - 1);
-        expect_value("detect", detect, 1, cycle);
-        to_cycle(refresh_at - 60 + 2 + QUIET_CYCLES + FREEZE_LAST);
-        expect_value("detect", detect, 0, cycle);
+        check_still("cancelled wait", fall_at + 1, refresh_at_next - 1);
+        check_refresh("refresh after a detect fall", refresh_at_next, 5'd10);
+        sequence_end = refresh_at_next + REFRESH_LEAD + READY_EDGE;
+        logged_through(sequence_end + 1);
+        expect_edge("detect rise after the refresh", last_change("detect", 1), sequence_end + 1);
+        if (last_change("detect", 1) - 1 - last_change("hold", 0) < SETTLE_CYCLES)
+            fail("detect followed the comparator less than 99 cycles after hold opened");
 
-        // pd while active with detect high
-        to_negedge_before(refresh_at + 200);
+        // Trigger A after a fall that follows a refresh
+        to_negedge_before(sequence_end + 100);
+        cmp = 1'b0;
+        fall_at = sequence_end + 100 + 1 + QUIET_CYCLES;
+        logged_through(fall_at);
+        expect_edge("detect fall after the refresh", last_change("detect", 0), fall_at);
+        refresh_at_next = fall_at + REFRESH_WAIT;
+        check_still("wait after a refresh", fall_at + 1, refresh_at_next - 1);
+        check_refresh("refresh after a second detect fall", refresh_at_next, 5'd13);
+        sequence_end = refresh_at_next + REFRESH_LEAD + READY_EDGE;
+
+        // Trigger B with detect low, the comparator pulsing from two edges before the refresh to its end
+        refresh_at_next = sequence_end + REFRESH_PERIOD;
+        cmp_pulse(refresh_at_next - 2);
+        cmp_pulse(refresh_at_next);
+        cmp_pulse(refresh_at_next + REFRESH_LEAD + 2);
+        cmp_pulse(refresh_at_next + REFRESH_LEAD + 30);
+        cmp_pulse(refresh_at_next + REFRESH_LEAD + 150);
+        cmp_pulse(refresh_at_next + REFRESH_LEAD + 250);
+        cmp_pulse(refresh_at_next + REFRESH_LEAD + READY_EDGE - 2);
+        check_still("2 s wait with detect low", sequence_end + 1, refresh_at_next - 1);
+        check_refresh("2 s refresh with detect low", refresh_at_next, 5'd13);
+        sequence_end = refresh_at_next + REFRESH_LEAD + READY_EDGE;
+        check_still("after the 2 s refresh", sequence_end + 1, sequence_end + 200);
+
+        // Trigger B cancels a pending trigger A
+        refresh_at_next = sequence_end + REFRESH_PERIOD;
+        cmp_pulse(refresh_at_next - 1100);
+        check_refresh("2 s refresh over a pending wait", refresh_at_next, 5'd13);
+        sequence_end = refresh_at_next + REFRESH_LEAD + READY_EDGE;
+        check_still("cancelled wait after a 2 s refresh", sequence_end + 1, sequence_end + 2900);
+
+        // Trigger B twice with the comparator stuck high
+        to_negedge_before(sequence_end + 3000);
         cmp = 1'b1;
-        to_cycle(refresh_at + 205);
-        expect_value("detect", detect, 1, cycle);
-        #(PERIOD / 3);
-        pd = 1'b1;
-        check_cleared("pd while active");
-        repeat (3) @(posedge clk);
-        check_cleared("pd held while active");
-        cmp = 1'b0;
+        refresh_at_next = sequence_end + REFRESH_PERIOD;
+        check_refresh("2 s refresh with the comparator stuck high", refresh_at_next, 5'd13);
+        expect_value("detect after the first stuck refresh", detect, 1'b1);
+        sequence_end = refresh_at_next + REFRESH_LEAD + READY_EDGE;
+        refresh_at_next = sequence_end + REFRESH_PERIOD;
 
-        // Second wake-up with code 12, then a short pd pulse in the middle of it
+        // Comparator released 30 cycles before the second stuck refresh, so detect is held high through it and
+        // falls 2 ms after the edge where ready would rise, then trigger A follows
+        to_negedge_before(refresh_at_next - 30);
+        cmp = 1'b0;
+        check_still("2 s wait with the comparator stuck high", sequence_end + 1, refresh_at_next - 1);
+        check_refresh("second 2 s refresh with the comparator stuck high", refresh_at_next, 5'd13);
+        sequence_end = refresh_at_next + REFRESH_LEAD + READY_EDGE;
+        fall_at = sequence_end + QUIET_CYCLES;
+        refresh_at_next = fall_at + REFRESH_WAIT;
+        check_still("detect held after the refresh", sequence_end + 1, fall_at - 1);
+        logged_through(fall_at);
+        expect_edge("detect fall after a held refresh", last_change("detect", 0), fall_at);
+        check_refresh("refresh after a held detect falls", refresh_at_next, 5'd13);
+        sequence_end = refresh_at_next + REFRESH_LEAD + READY_EDGE;
+
+        // Code glitches around the threshold step of a refresh
+        glitch_case = 1'b1;
+        for (int phase = -7; phase <= 1; phase++) begin
+            for (int kind = 0; kind < 2; kind++) begin
+                to_negedge_before(sequence_end + 10);
+                c = 4'd7;
+                sampled_at = sequence_end + 20;
+                cmp_pulse(sampled_at);
+                refresh_at_next = sampled_at + 2 + QUIET_CYCLES + REFRESH_WAIT;
+                code_glitch(refresh_at_next + REFRESH_LEAD + THRESHOLD_EDGE + phase,
+                            kind == 0 ? 4'd15 : 4'd0, 4'd8);
+                check_refresh($sformatf("refresh with glitch %0d at threshold edge %0d",
+                                        kind == 0 ? 15 : 0, phase),
+                              refresh_at_next, glitch_threshold(THRESHOLD_EDGE + phase, THRESHOLD_EDGE));
+                sequence_end = refresh_at_next + REFRESH_LEAD + READY_EDGE;
+            end
+        end
+        glitch_case = 1'b0;
+
+        // pd during a refresh, before and after hold opens
+        for (int pd_edge = 100; pd_edge <= 250; pd_edge += 150) begin
+            sampled_at = sequence_end + 20;
+            cmp_pulse(sampled_at);
+            refresh_at_next = sampled_at + 2 + QUIET_CYCLES + REFRESH_WAIT;
+            check_sequence("refresh cut by pd", refresh_at_next, refresh_at_next + REFRESH_LEAD, 5'd9, 1'b1,
+                           refresh_at_next + REFRESH_LEAD + pd_edge);
+            power_down("pd during a refresh");
+            release_pd();
+            check_wake("wake-up after pd during a refresh", 5'd9);
+            sequence_end = READY_EDGE;
+        end
+
+        // pd during a wake-up: a short pulse, then held over clock edges
+        to_cycle(sequence_end + 10);
+        power_down("pd while active");
         release_pd();
-        check_wake_steps(4'd12);
-        to_negedge_before(20);
+        check_sequence("wake-up cut by a pd pulse", 0, 0, 5'd9, 1'b0, 20);
         #(PERIOD / 7);
         pd = 1'b1;
         check_cleared("pd pulse during the wake-up");
         #1000;
         pd = 1'b0;
-        check_wake_steps(4'd12);
-        check_wake(4'd12);
-        if (ready !== 1'b1) fail("ready low after the second wake-up");
+        restart_log();
+        for (int pd_edge = 150; pd_edge <= 250; pd_edge += 100) begin
+            check_sequence("wake-up cut by pd", 0, 0, 5'd9, 1'b0, pd_edge);
+            power_down("pd during the wake-up");
+            release_pd();
+        end
+        check_wake("wake-up after pd during the wake-up", 5'd9);
 
+        // Code glitches around the threshold step of a wake-up
+        glitch_case = 1'b1;
+        for (int phase = -7; phase <= 1; phase++) begin
+            for (int kind = 0; kind < 2; kind++) begin
+                to_cycle(READY_EDGE + 5);
+                power_down("pd before a glitch case");
+                c = 4'd7;
+                release_pd();
+                code_glitch(THRESHOLD_EDGE + phase, kind == 0 ? 4'd15 : 4'd0, 4'd8);
+                check_wake($sformatf("wake-up with glitch %0d at threshold edge %0d",
+                                     kind == 0 ? 15 : 0, phase),
+                           glitch_threshold(THRESHOLD_EDGE + phase, THRESHOLD_EDGE));
+            end
+        end
+        glitch_case = 1'b0;
+
+        // pd while active with detect high
+        to_negedge_before(READY_EDGE + 20);
+        cmp = 1'b1;
+        to_cycle(READY_EDGE + 30);
+        expect_value("detect before pd", detect, 1'b1);
+        power_down("pd while active with detect high");
+        cmp = 1'b0;
+
+        // Last wake-up, code 12
+        c = 4'd12;
+        release_pd();
+        check_wake("last wake-up, code 12", 5'd13);
         repeat (100) @(posedge clk);
-        if (early_edges != 0) fail($sformatf("%0d output edges before ready", early_edges));
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
