@@ -1,12 +1,14 @@
 swellsense channel: code 0 then code 15, whole circuit on transistors
-.param vdd=2.8 vddl=1.8 tprime0=0.6m tprime=8.5m
+.param vdd=2.8 vddl=1.8 tfirst=0.2m
 
 * STIMULUS
-* The run starts in power-down at the active steady state (frontend.inc) and wakes at 0.2 ms.
+* The run starts in power-down at the active steady state (steady.inc) and wakes at 0.2 ms.
 * Code 0: a 5 mV battery step at 20 ms (no detect), a 1.0 mV triangle at 70 ms (detect).
 * pd pulse from 130 ms to 150 ms with the code moved to 15, then 1.0 mV triangles at 180 and 280 ms
-* (no detect) and 6.4 mV triangles at 380 and 480 ms (detect).
+* (no detect) and 6.4 mV triangles at 380 and 480 ms (detect). The first 6.4 mV detect is followed by a refresh
+* under hold near 455 ms, inside the window of the first large triangle.
 vcell cell 0 pwl(0 {vdd} 20m {vdd} 20.001m {vdd+0.005})
+vvddl vddl 0 {vddl}
 vpd pd 0 pwl(0 0 1n {vddl} 0.2m {vddl} 0.201m 0 130m 0 130.001m {vddl} 150m {vddl} 150.001m 0)
 vc0 c0 0 pwl(0 0 140m 0 140.001m {vddl})
 vc1 c1 0 pwl(0 0 140m 0 140.001m {vddl})
@@ -20,6 +22,7 @@ vsrc source 0 pwl(0 0
 + 480m 0 482m 6.4m 495m 0)
 
 .include frontend.inc
+.include steady.inc
 
 * DETECT EDGES
 * A copy of detect through 10 us makes one pulse of 10 us * ln 2 on edge for each rising edge, so the integral of
@@ -32,12 +35,12 @@ bedge edge 0 v='(v(detect) > vddl/2) && (v(late) < vddl/2) ? 1 : 0'
 * DECISIONS
 * The windows cover all the time after each ready: no detect from the battery step (20 ms) or without signal, one
 * for the code-0 triangle, none for the two 1.0 mV triangles at code 15, one for each 6.4 mV triangle.
-.tran 20u 545m 0 20u
-.meas tran ready_a find v(ready) at=9m
-.meas tran ready_b find v(ready) at=159m
-.meas tran edges_step integ v(edge) from=9m to=70m
+.tran 20u 545m 0 20u uic
+.meas tran ready_a find v(ready) at=10m
+.meas tran ready_b find v(ready) at=160m
+.meas tran edges_step integ v(edge) from=10m to=70m
 .meas tran edges_small0 integ v(edge) from=70m to=130m
-.meas tran edges_small15 integ v(edge) from=159m to=380m
+.meas tran edges_small15 integ v(edge) from=160m to=380m
 .meas tran edges_large15a integ v(edge) from=380m to=480m
 .meas tran edges_large15b integ v(edge) from=480m to=545m
 .meas tran detects_step param='floor(edges_step/(10k*1n*ln(2)) + 0.5)'

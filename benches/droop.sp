@@ -1,10 +1,13 @@
-swellsense rest and threshold droop over one second, DAC and reset switches
+swellsense rest and threshold droop over one second, DAC with its drivers
 .param vdd=2.8 vddl=1.8
+
+* gmin is lowered again for this deck alone. At the project's 1e-15 S each junction on a plate carries 2 fA at
+* 2.1 V, more than its real leakage at 27 C, and this small circuit converges without it.
+.option gmin=1e-18
 
 * RAILS
 vcell vbat 0 {vdd}
 vvddl vddl 0 {vddl}
-vamp amp 0 {vdd/4}
 
 * CONTROLS
 * The wake-up refresh at code 0, one action per 30 us step, then one second of holding.
@@ -24,12 +27,10 @@ xlt3 vddl vbat 0 t3 t3_h t3_hb ls_up
 xlt2 vddl vbat 0 low t2_h t2_hb ls_up
 xlt1 vddl vbat 0 low t1_h t1_hb ls_up
 xlt0 vddl vbat 0 t0 t0_h t0_hb ls_up
-xlhold vddl vbat 0 low hold_h hold_hb ls_up
-xljoin vddl vbat 0 low join_h join_hb ls_up
 
 * DAC AND ITS LOADS
+* Nothing else has a junction on either plate: the hold islands are not tied to VREST.
 xdac vbat 0 vrest vth rst_hb tie_h tie_hb set_hb t4_hb t3_hb t2_hb t1_hb t0_hb dac
-xreset 0 vrest amp amp amp amp hold_h join_h reset
 * Wire and gate loads: the OTA inputs on vrest and the comparator input on vth draw no gate current in these models.
 cvrest vrest 0 60f
 cvth vth 0 100f

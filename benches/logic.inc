@@ -15,7 +15,7 @@ ainputs [pd c0 c1 c2 c3 cmp] [pd_logic c0_logic c1_logic c2_logic c3_logic cmp_l
 * SEQUENCER
 * d_cosim maps ports in declaration order and every vector MSB first.
 asequencer [clock_logic pd_logic c3_logic c2_logic c1_logic c0_logic cmp_logic]
-+ [bias_en_logic hold_logic join_logic rst_logic tie_logic set_logic
++ [bias_en_logic boost_logic hold_logic recharge_logic rst_logic tie_logic set_logic
 + t4_logic t3_logic t2_logic t1_logic t0_logic ready_logic detect_logic] seq_rtl
 * Outputs leave 25 us after the clock edge that makes them. d_cosim cannot take back a step, and an output
 * that falls inside an analog step longer than this delay forces a shorter retry, which then lands before
@@ -24,16 +24,17 @@ asequencer [clock_logic pd_logic c3_logic c2_logic c1_logic c0_logic cmp_logic]
 
 * OUTPUT BRIDGES
 * Bridge edges are those of a sky130_fd_sc_hd flop output (0.1 ns), not the XSPICE default of 1 ns.
-aoutputs [bias_en_logic hold_logic join_logic rst_logic tie_logic set_logic
+aoutputs [bias_en_logic boost_logic hold_logic recharge_logic rst_logic tie_logic set_logic
 + t0_logic t1_logic t2_logic t3_logic t4_logic ready_logic detect_logic]
-+ [bias_en_drive hold_drive join_drive rst_drive tie_drive set_drive
++ [bias_en_drive boost_drive hold_drive recharge_drive rst_drive tie_drive set_drive
 + t0_drive t1_drive t2_drive t3_drive t4_drive ready_drive detect_drive] seq_output
 .model seq_output dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=100p t_fall=100p
 
 * OUTPUT BUFFERS
 xbuf_bias_en bias_en_drive 0 0 vddl vddl bias_en sky130_fd_sc_hd__buf_1 ; x1 drive for one level-shifter gate
+xbuf_boost boost_drive 0 0 vddl vddl boost sky130_fd_sc_hd__buf_1 ; x1 drive for one level-shifter gate
 xbuf_hold hold_drive 0 0 vddl vddl hold sky130_fd_sc_hd__buf_1 ; x1 drive for one level-shifter gate
-xbuf_join join_drive 0 0 vddl vddl join sky130_fd_sc_hd__buf_1 ; x1 drive for one level-shifter gate
+xbuf_recharge recharge_drive 0 0 vddl vddl recharge sky130_fd_sc_hd__buf_1 ; x1 drive for one level-shifter gate
 xbuf_rst rst_drive 0 0 vddl vddl rst sky130_fd_sc_hd__buf_1 ; x1 drive for one level-shifter gate
 xbuf_tie tie_drive 0 0 vddl vddl tie sky130_fd_sc_hd__buf_1 ; x1 drive for one level-shifter gate
 xbuf_set set_drive 0 0 vddl vddl set sky130_fd_sc_hd__buf_1 ; x1 drive for one level-shifter gate

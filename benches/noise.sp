@@ -9,17 +9,19 @@ xrp refd refd vref vref sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=
 xro iref refd vref vref sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vpd pd 0 0
 vpdb pd_b 0 {vdd}
-xbias vbat 0 iref pd pd_b vbp vbn bias
+vboost boost 0 0
+vboostb boost_b 0 {vdd}
+xbias vbat 0 iref pd pd_b boost boost_b vbp vbn bias
 vrest rest 0 {vdd/4}
 
 * STAGE 1
 vsig sig 0 dc 0 ac 1
 rel sig el 1k
-c1 el a 100n
+c1 el a 22n
 r1a a mid 150k
 c5 mid 0 10.6n
 r1b mid in1 150k
-r2 out1 in1 11.8meg
+r2 out1 in1 12.9meg
 xota1 vbat 0 rest in1 out1 vbp vbn pd ota
 
 * STAGE 2
@@ -33,8 +35,6 @@ xota2 vbat 0 rest in2 out2 vbp vbn pd ota
 * NOISE
 * The input-referred density is integrated over the band (inoise_total), so the
 * figure is referred to the electrode through the gain at each frequency.
-* The kit's res_xhigh_po makes noise only in its heads, not in its body. The OTA's zero
-* resistor sits in series with 0.6 pF, so the missing part is negligible in band.
 noise v(out2) vsig dec 100 70 200
 setplot noise2
 let in_uvrms = inoise_total*1e6
@@ -55,7 +55,7 @@ meas ac f_high_hz when gain=$&edge fall=1
 * POLES
 * Each stage is taken alone: the 200 Hz low-pass of stage 1 where its phase, less the inversion, falls through
 * -45 deg, and the 70 Hz high-pass of stage 2 where its phase falls through +45 deg. Stage 1's own loop, which
-* crosses over near 550 Hz, adds lag at 200 Hz, so its figure lies below the network's pole.
+* crosses over near 500 Hz, adds lag at 200 Hz, so its figure lies below the network's pole.
 let stage1_phase = 180/pi*ph(-v(out1)/v(sig))
 let stage2_phase = 180/pi*ph(-v(out2)/v(out1))
 meas ac f_pole_lp_hz when stage1_phase=-45 fall=1

@@ -10,7 +10,9 @@ xrp refd refd vref vref sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=
 xro iref refd vref vref sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vpd pd 0 0
 vpdb pd_b 0 {vdd}
-xbias vbat 0 iref pd pd_b vbp vbn bias
+vboost boost 0 0
+vboostb boost_b 0 {vdd}
+xbias vbat 0 iref pd pd_b boost boost_b vbp vbn bias
 
 * AMPLIFIER
 vrest rest 0 {vdd/4}

@@ -9,17 +9,19 @@ xrp refd refd vref vref sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=
 xro iref refd vref vref sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vpd pd 0 0
 vpdb pd_b 0 {vdd}
-xbias vbat 0 iref pd pd_b vbp vbn bias
+vboost boost 0 0
+vboostb boost_b 0 {vdd}
+xbias vbat 0 iref pd pd_b boost boost_b vbp vbn bias
 vrest rest 0 {vdd/4}
 
 * STAGE 1
 vsig sig 0 dc 0
 rel sig el 1k
-c1 el a 100n
+c1 el a 22n
 r1a a mid 150k
 c5 mid 0 10.6n
 r1b mid in1 150k
-r2 out1 in1 11.8meg
+r2 out1 in1 12.9meg
 xota1 vbat 0 rest inm1 out1 vbp vbn pd ota
 
 * STAGE 2
