@@ -1,7 +1,9 @@
 CONFIG := signoff/swellsense.toml
+CONFIGS := signoff/swellsense.toml signoff/ota.toml
 VVP := build/rtl/sequencer.vvp
+PYTHON_EXE ?= python3
 
-.PHONY: all rtl rtl-test channel plots test clean
+.PHONY: all rtl rtl-test layout layout-png channel plots test crossings first-power-up clean
 
 all: rtl
 
@@ -18,17 +20,46 @@ rtl-test: rtl
 	vvp -n build/rtl/sequencer_tb.vvp
 	yosys -q -l build/rtl/synth.log -p 'read_slang rtl/sequencer.sv; synth -top sequencer; check -assert; select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH_* t:$$_DLATCHSR_*'
 
+# LAYOUTS
+layout:
+	$(PYTHON_EXE) layout/ota.py build/layout/ota.gds
+	$(PYTHON_EXE) layout/bias.py build/layout/bias.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/ota_png.py build/layout/ota.gds doc/img/ota_layout.png
+
 # CHANNEL AT THE TYPICAL CORNER
-channel: rtl
+channel: rtl layout
 	signoff sim $(CONFIG) channel --corner tt
 
+# RUNS OUTSIDE CI
+# Each block's shortest bench at the crossings of the specification's ranges, and the first power-up. Results
+# are kept in build/long/*.log and recorded in doc/design_notes.md.
+LONG := long/swellsense_long.toml
+CROSSING_BENCHES := bias_check ls_check seq_check ota_loop stage1_loop follower_loop cmp_offset cmp_delay droop triangle
+CROSSING_CORNERS := ff_low_hot ss_low_passives ff_high_passives
+
+crossings: rtl layout
+	mkdir -p build/long
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	  xargs -P 8 -n 2 sh -c 'signoff sim $(LONG) $$0 --corner $$1 --samples 0 --out build/long/$$0.$$1 > build/long/$$0.$$1.log 2>&1'
+	cat build/long/*.*.log > build/long/crossings.log
+	grep -h "^row" build/long/crossings.log
+
+first-power-up: rtl layout
+	mkdir -p build/long
+	for corner in tt ss_cold ff_hot; do echo $$corner; done | \
+	  xargs -P 3 -I CORNER sh -c 'signoff sim $(LONG) first_power_up --corner CORNER --out build/long/first_power_up.CORNER > build/long/first_power_up.CORNER.log 2>&1'
+	cat build/long/first_power_up.*.log | grep "^first_power_up"
+
 # DATASHEET CURVES
-plots: rtl
+plots: rtl layout
 	python3 scripts/plots.py
 
 # SIGN-OFF
-test: rtl
-	signoff run $(CONFIG); status=$$?; \
+# Every configuration runs whole, even after one fails, and the open list is printed last.
+test: rtl layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
 clean:

@@ -94,8 +94,8 @@ Plan review
 Second review
 -------------
 
-A second reading of the plan, with no simulation behind it, gave four cases. Each was then run on the first-cut
-circuit at the typical corner.
+A second reading of the plan, with no simulation behind it, gave four cases. Each was run on the first-cut circuit
+at the typical corner, and each is now answered by the hold islands and the refresh under hold.
 
 .. list-table::
    :header-rows: 1
@@ -107,29 +107,87 @@ circuit at the typical corner.
      - Fix
      - Covered by
    * - 1
-     - The one-second refresh leaves VTH at VREST for a few cycles; offset or noise then decides cmp, and detect
+     - The once-a-second refresh leaves VTH at VREST for a few cycles; offset or noise then decides cmp, and detect
        would hold high for 2 ms.
      - serious
-     - detect is frozen and cmp ignored from the start of each refresh until eight cycles after the threshold
-       steps again.
-     - refresh bench (row refresh_quiet: two refreshes with a silent electrode, no detect); sequencer testbench
+     - Fixed. Every refresh while active runs under hold, and detect keeps its level from the closing of hold to the
+       point where ready would rise.
+     - refresh bench (refresh_quiet at every corner); sequencer testbench (detect never moves while t is not the
+       threshold code)
    * - 2
      - Closing the tie while active shares the arrays' droop difference with VREST, and the channel amplifies a
        VREST step about 900 times.
      - serious
-     - Not fixed. Refreshing VTH alone from VBAT was tried and fails, since its level sits 95 mV below VREST. The
-       refresh ties VTH to VREST as planned. Each second VREST steps by half the arrays' droop difference.
-     - refresh bench (row refresh_rest_shift, 43 uV at tt); ff_hot not yet run; on the open list
+     - Fixed. The tie never closes while the amplifier is live; VREST is rebuilt under hold.
+     - refresh bench (rest_step: VREST steps while live, at every corner)
    * - 3
      - C1 keeps the old rest through power-down, so a refresh that moves VREST (a changed VBAT, or out2 at a rail
        when pd rises) leaves an error that stage 1 amplifies at ready.
      - serious
-     - Not fixed. The OTA tails and pair drains are now clamped in power-down, so that the refresh level no longer
-       depends on how long the channel was down; a changed VBAT still moves it.
-     - wake bench (wake_time, missed at tt); on the open list
+     - Fixed. Each OTA recharges its own island, C1 or C3 included, as a boosted and then a normal follower before
+       hold opens.
+     - wake bench (wake_time, wake_mismatch, wake_battery_step, wake_out2_high, wake_out1_low, wake_out1_high)
    * - 4
      - VREST is never restored while active, so a heart that needs no pacing loses its rest level in minutes at
        ff_hot.
      - serious
-     - Not fixed; needs a slow restore of VREST from VBAT/4 while active.
-     - droop bench (rest_droop: 1.66 mV in one second at ff_hot); on the open list
+     - Fixed. A refresh under hold runs 62.5 ms after each detect falls and at least every 2 s; the join switch,
+       which put a drain on VREST, is gone and both plates carry a leakage-balance junction.
+     - refresh bench (refresh_cases); droop bench (rest_droop, threshold_droop); sequencer testbench (both triggers)
+
+Revision 2
+----------
+
+The plan was revised after the first cut, and the revision was read against the specification with the first
+cut's figures. Each line below is one finding of that round with the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 48
+
+   * - #
+     - Failing case
+     - Severity
+     - Covered by
+   * - 15
+     - C1 kept the old rest through power-down, which left out1 8 mV from rest at ready.
+     - serious
+     - wake bench at every corner (wake_time) and under mismatch (wake_mismatch)
+   * - 16
+     - Both OTAs followed on one hold node and fought with their offset difference.
+     - serious
+     - one island for each OTA in the reset block; wake_mismatch
+   * - 17
+     - The active refresh released detect against a zero threshold.
+     - serious
+     - refresh bench (refresh_quiet); sequencer testbench, detect against the threshold plates
+   * - 18
+     - A 10 mV VBAT change between refreshes left out2 67 mV from rest at ready.
+     - serious
+     - wake bench, case 1 (wake_battery_step) at every corner
+   * - 19
+     - out1 at a rail when pd rises stores up to 0.8 V on C3.
+     - serious
+     - wake bench, cases 3 and 4 (wake_out1_low, wake_out1_high); out2 at the high rail in case 2 (wake_out2_high)
+   * - 20
+     - Interference that holds detect high stopped every refresh.
+     - serious
+     - refresh bench, forced refresh under a 400 Hz interference (refresh_cases); sequencer testbench with cmp stuck
+       high
+   * - 21
+     - At the first power-up C1 is empty and a false detect follows ready.
+     - serious
+     - first-power-up deck (make first-power-up, outside CI); settling time in the datasheet
+   * - 22
+     - The droop budgets were below the first cut's figures at ff_hot.
+     - minor
+     - droop bench (rest_droop, threshold_droop), limits kept
+   * - 23
+     - Code c could be captured half-changed and held for 2 s.
+     - minor
+     - sequencer testbench, code glitches at nine phases around each threshold step
+   * - 24
+     - Whole-circuit decks reached their operating point only through the transient fallback.
+     - minor
+     - every whole-circuit deck starts as a power-up with pd high and solves no operating point (design notes,
+       Revision 2); the run logs of the final CI run hold no stepping or fallback message

@@ -1,9 +1,11 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix taken. A figure names the run
-that made it; `sim BENCH C` stands for `signoff sim signoff/swellsense.toml BENCH --corner C` on the schematic.
+Each entry is a failure met while building the channel, with its cause and the fix taken. A figure names the run
+that made it; `sim BENCH C` stands for `signoff sim signoff/swellsense.toml BENCH --corner C` on the schematic, and
+`sim BENCH C case=N` for one case of the wake bench. The first cut is described first, then revision 2 (hold
+islands, boosted recharge and refresh under hold).
 
-## Channel
+## First cut: channel
 
 - **Rest level after a refresh is not VBAT/4.** The refresh ties the tops to VBAT and drops 24 of 32 bottom plates,
   so any capacitance on the top plates (OTA and comparator gates, switch junctions) leaves VREST above VBAT/4: 0.78 V
@@ -45,17 +47,17 @@ that made it; `sim BENCH C` stands for `signoff sim signoff/swellsense.toml BENC
 - **OTA start-up swing reached C3.** With hold opening one cycle after the bias, the OTAs were still starting and
   out1 swung by 0.9 V into C3. Fix: the OTAs settle as followers on the hold node for a millisecond (hold opens at
   cycle 37), and the tie opens one cycle before that, while everything is quiet.
-- **Wake-up error after a long power-down, open.** After one second of activity and 100 ms of power-down the rest
+- **Wake-up error after a long power-down** (closed in revision 2). After one second of activity and 100 ms of power-down the rest
   level after the wake-up differs from the one before it. Opening the tie during the OTAs' start-up made that 4 mV;
   with the order above it is some tenths of a millivolt, which stage 1 amplifies by about 40. At ready out1 and out2
   are 7.0 and 2.3 mV from rest at tt, 13.9 and 11.2 mV at ss_cold, 56 and 33 mV at ff_hot (make test on 0e0dbf6),
-  against 5 mV, and the wake bench reads 1000 ms at every corner. The row wake_time is on the open list.
+  against 5 mV, and the wake bench read 1000 ms at every corner. Revision 2 recharges the islands instead.
 - **Reset switches leaked.** Minimum NMOS switches (L = 0.5 um) leak 33 pA at ff and 70 C with their gate at 0 V;
   with L = 2 um it is about a femtoampere. Every switch on the held nodes and rst are 2 um long.
-- **Droop at ff_hot, open.** VREST droops by 1.66 mV and VTH - VREST by 1.38 mV in one second at ff_hot (make test on 0e0dbf6);
-  junction leakage of the minimum drains on the top plates is the cause. This is case 4 of the second review.
+- **Droop at ff_hot** (closed in revision 2). VREST droops by 1.66 mV and VTH - VREST by 1.38 mV in one second at ff_hot (make test on 0e0dbf6);
+  junction leakage of the minimum drains on the top plates is the cause. This was case 4 of the second review.
 
-## Simulation
+## First cut: simulation
 
 - **Icarus time reversal.** d_cosim runs Icarus up to the end of each accepted step and cannot go back. A sequencer
   output that fell inside a step longer than the model's output delay forced a shorter retry that ended before the
@@ -68,10 +70,10 @@ that made it; `sim BENCH C` stands for `signoff sim signoff/swellsense.toml BENC
   1e15 Ohm shunt on every node so that operating points still converge.
 - **pd high from t = 0 cleared nothing.** ivlng hands Icarus its inputs before the always blocks wait; every deck
   raises pd in its first nanosecond.
-- **join is a SystemVerilog keyword**, so the RTL port is join_rest; the analog net keeps the name join.
+- **join is a SystemVerilog keyword**, so the RTL port was join_rest. Revision 2 has no join.
 - **d_cosim takes vectors MSB first**, which first reversed the threshold code.
 
-## Blocks
+## First cut: blocks
 
 - **OTA idle current** was 104 nA with Is from six parallel units, from drain-voltage effects. Is now comes from two
   units in series; 85 nA per OTA (sim ota_loop tt).
@@ -89,18 +91,116 @@ that made it; `sim BENCH C` stands for `signoff sim signoff/swellsense.toml BENC
 - **Comparator first inverter** drew about 1 uA while its input crossed; its pull-up now goes through a vbp unit.
 - **ls_up leakage** was 225 pA at ff_hot with W = 2, L = 0.5 latch devices; with W = 1, L = 1 it is 23 to 29 pA.
 
+## Revision 2: wake-up and refresh
+
+- **The follower had 39 deg at normal bias.** With out1 held by C1 through the recharge switch, the Miller
+  capacitor on vi acts as a capacitor to ground, so the first stage has a pole near 300 Hz, and the only zero, from
+  the switch and R_el with C1, lay near 2.6 kHz, above the crossover (follower_loop at tt, ss_cold and ff_hot: 38.7,
+  43.9 and 39.9 deg). A first fix moved Cc to the source of the top load device (current-buffer compensation), which
+  gave 74 deg and more on that bench, but in the channel stage 1 then oscillated at 150 kHz with only wiring on out1
+  once hold opened (a wake-up deck at tt, drawn from its raw file). That loop lies inside the OTA, where no
+  loop-gain bench breaks it, so the OTA went back to its first-cut compensation. Fix: a 6.3 kOhm res_xhigh_po in
+  each recharge path puts the zero below the crossover. The follower then has 60.4 to 66.0 deg at normal bias and
+  75.1 to 82.1 deg boosted (sim follower_loop at the three corners).
+- **The first wake-up of a deck did not reach rest.** The decks start with the islands at VBAT/4, 120 mV below the
+  rest level that a refresh gives at tt, and a boosted follower moves C1 and C5 by only about 75 mV in its 2 ms, so
+  stage 1 railed when hold opened. Fix: bench-side trackers hold the inner nodes of C1, C5 and C3 at VREST from the
+  end of the first refresh until 2.1 ms after the release, past the end of its boost, and the channel's own fine recharge does the rest.
+  Every judged wake-up runs without them.
+- **out2 was 6.7 mV from rest at ready.** The end of the boost moved VREST by 3.5 mV through the OTA pairs' gate
+  charge, after the tie had opened. The midpoint of C5, which the follower reaches only through R1a and R1b (0.8 ms),
+  was still 36 uV behind when recharge opened, and R2/R1b (86) made that 3 mV at out1 once hold opened, which stage 2
+  passed on to out2 (sim wake tt, every case: wake_time 10.0 to 10.2 ms). Fix: the boost now ends at edge 40, before
+  the tie opens at 42 and the threshold steps at 43. VTH shares the step (1.8 mV), the fine phase lasts 4.85 ms, and
+  out2 is 0.93 mV from rest at ready (sim wake tt). The same change removed a threshold error of 3.3 mV at code 0,
+  since VTH - VREST no longer moves at the end of the boost.
+- **Droop of VREST at ff_hot.** Without the join switch VREST drooped by 0.50 mV in a second at ff_hot, from the tie's
+  NMOS drain, which leaks about 16 fA at 70 C, twenty times what the PMOS drain of the same size returns (single
+  junctions simulated apart). Fix: each plate carries a PMOS with every terminal on the plate, whose p+ junction to
+  the n-well returns what the plate loses: 27 uV/s for VREST and -84 uV/s for VTH - VREST at ff_hot, 3.3 and -0.6
+  uV/s at tt (sim droop). The droop deck sets gmin to 1e-18 S, because at the project's 1e-15 S each junction on a
+  plate carries 2 fA at 2.1 V, more than its real leakage at 27 C (the same deck read 177 uV/s at tt with it).
+- **A VREST step was read at the start of every refresh.** The refresh bench read VREST through a high-pass while
+  the last refresh was 20 ms past, but its own clock of that time is cleared by hold, which reaches the plates on the
+  same edge that starts the next refresh, so it read 115 uV at tt. Fix: the window also ends when hold rises on the
+  logic side. That step is made under hold and is the refresh itself.
+- **The operating point of the whole-circuit decks fell back to a transient.** ngspice reported gmin and source
+  stepping failed in most runs at ff_hot and in one mismatch sample at ss_cold, and that sample then held VREST 33 mV
+  low during its second of activity and missed the 5 mV at ready (sim wake ss_cold, sample 8; a rerun of that
+  deck with other nodes saved converged and stayed at rest). Fix: every whole-circuit deck now starts as a power-up with pd high, from 0 V on every
+  node but those set by .ic (uic), so no operating point is solved and every latch is set by pd before the first
+  release at 0.2 ms.
+- **The OTA's configuration could not pass with the bias block undrawn.** signoff/ota.toml gave bias `layout = ""`,
+  and its phase-margin row, met on the extracted OTA at every corner, still failed as "bias has no layout yet",
+  because the ota_loop bench biases the OTA through that block. Fix: the bias block is drawn too (layout/bias.py),
+  and both configurations simulate its extracted netlist.
+
+## Revision 2: departures from the plan
+
+- The boost ends at edge 40, before the tie opens (42) and the threshold steps (43); the plan has the tie at about 36,
+  the threshold at about 37 and the end of the boost at about 70 (see the entry on out2 above). The coarse phase is
+  1.1 ms, which still moves island 2 by 0.8 V and island 1 by 10 mV.
+- The reset block has no hold_b and recharge_b pins. Its switches are NMOS only, since the follower side is the
+  source whenever an island is above its level, and the charge they inject at opening is a few fC on nodes of 1 nF
+  or more. Each recharge path has a 6.3 kOhm resistor in series with its switch.
+- The bias block takes 44 nA from the battery, not 20 nA, because vbn has its own branch copied from vbp so that it
+  follows the boost. boost_b is a pin with no device on it.
+- The OTA mirror gains are k, h, m = 6, 2, 5, as in the first cut.
+
+## Revision 2: project rows
+
+- refresh_rest_shift held the VREST step that closing the tie made while the amplifier was live to 80 uV. Revision 2
+  never switches VREST while live, so that step no longer exists. rest_step replaces the row. It holds any VREST step
+  while the amplifier is live, whatever its cause, to the same 80 uV, read through a 1 ms high-pass over the whole
+  live time of the refresh bench with a silent electrode, at every corner instead of tt alone. A slow droop reads
+  under 0.1 uV there, so the droop rows keep that part.
+- refresh_quiet now covers two seconds of silent electrode, a refresh forced under interference and a refresh after
+  detect falls, at every corner. refresh_rest and refresh_cases are new with it.
+- follower_pm and follower_pm_boost hold the follower loop of OTA 1 on island 1; wake_mismatch, wake_battery_step,
+  wake_out2_high, wake_out1_low and wake_out1_high hold the wake-up cases of the plan.
+
+## Crossings
+
+`make crossings` ran each block's shortest bench once at the crossings of the specification's ranges: ff at 2.0 V
+and 70 C with low passives (ff_low_hot), ss at 2.0 V and 0 C with low passives (ss_low_passives), and ff at 2.8 V and
+70 C with high passives (ff_high_passives), with the circuits of commit 9f66f21 and the OTA and bias block
+extracted. The triangle decks of this run still solved an operating point, which converged at each crossing; the decks
+start from a power-up since. No block stopped working and no row was missed, so no case was added as a row.
+
+| bench | figure | ff_low_hot | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|
+| bias_check | vbp line, normal and boosted (nA) | 21.2, 205.5 | 20.6, 200.2 | 23.2, 220.1 |
+| bias_check | battery current of the block in power-down (pA) | 0.95 | 0.12 | 0.96 |
+| ls_check | both shifters switch, delay under 20 ns | yes | yes | yes |
+| seq_check | hold opens to ready (cycles) | 99 | 99 | 99 |
+| ota_loop | phase margin (deg) | 58.6 | 56.8 | 64.4 |
+| stage1_loop | phase margin (deg) | 88.1 | 89.0 | 85.9 |
+| follower_loop | phase margin, normal and boosted (deg) | 59.7, 75.0 | 63.0, 77.7 | 59.9, 76.4 |
+| cmp_offset | offset at level 16, no mismatch (mV) | -0.94 | -0.13 | -2.72 |
+| cmp_delay | delay (us) | 24.3 | 27.4 | 22.1 |
+| droop | VREST and VTH - VREST over 1 s (uV) | 38.8, -114.1 | 2.3, 0.1 | 20.8, -66.2 |
+| triangle | 1.0 mV triangles detected of 3 | 3 | 3 | 3 |
+
+## First power-up
+
+`make first-power-up` runs the whole circuit from 0 V on every node, with pd tied to VDDL while it rises over 100 us
+and released at 1 ms, a silent electrode, for 2.6 s at each corner (commit 9f66f21's circuits, OTA and bias block
+extracted). C1 starts empty, so stage 1 rails when hold first opens and charges C1 through R2. Detect rose once, as
+a false detect, and its last edge fell 295 ms after the release of pd at tt, 252 ms at ss_cold and 291 ms at ff_hot;
+no detect rose in the 2.3 s after that, which held the refresh that followed the detect and the forced refresh 2 s
+later. ready rose 9.2 ms after the release at every corner. The first run at ff_hot did not finish within signoff's
+40 minutes while the CI run and the two other corners shared the machine; the figure above is from a second run of
+the same deck, started on its own.
+
 ## CI
 
-The CI command (`make test`, the whole `signoff run`) took 3 min 52 s of wall time and 14 min of CPU on 8 cores
-(run on commit 0e0dbf6, 2026-12-23 00:11 UTC). The longest deck is the refresh bench at tt, 171 s of ngspice
-analysis; each wake-bench run takes 113 to 118 s and the channel bench 64 s.
-
-Missed figures in that run:
-
-| row | figure | limit | corner |
-|---|---|---|---|
-| wake_time | 1000 ms (outputs not within 5 mV of rest in the run) | 10 ms | every corner |
-| rest_droop | -1662 uV | within 80 uV | ff_hot |
-| threshold_droop | 1376 uV | within 1000 uV | ff_hot |
-
-The model, agreement and flow rows are not built yet and have no figure.
+The CI command (`make test`: `signoff run` of signoff/swellsense.toml and signoff/ota.toml, then the open list) was
+run by .ci/run on a clean clone of commit 9f66f21 with ../shared beside it. It took 49 min 18 s of wall time on 8
+cores (2026-12-23, 04:06 to 04:55 UTC), while the three first-power-up runs shared the machine for most of it.
+swellsense ended SIGNOFF OPEN with only the rows on the open list failing (the model, agreement and flow rows), and
+ota ended SIGNOFF PASS. The spec check of swellsense took 2941 s. The longest deck was the refresh bench, 895 s of
+ngspice analysis at its slowest corner; a wake-bench run took up to 722 s and the channel bench 450 s. Each
+configuration's planted fault was caught: fault_circuit by follower_pm, fault_layout by lvs. No whole-circuit run
+log of that run holds a gmin or source stepping message. A second .ci/run on commit dffb240, after documents and a
+shared entry point for the layout scripts (GDS compared identical with KLayout's LayoutDiff), gave the same table and
+verdicts in 38 min 14 s, with the second first-power-up run at ff_hot sharing the machine.
