@@ -25,15 +25,13 @@ scripts in `layout/`. The datasheet is `doc/datasheet.md`, and the failures met 
 
 ## Results
 
-The table below is spec/table.md of the CI command (`make test`, run by .ci/run on a clean clone) on commit 9f66f21,
-2026-12-23 from 04:06 to 04:55 UTC (49 minutes of wall time on 8 cores, with other runs sharing the machine; the
-longest deck was the refresh bench at 895 s of ngspice analysis). "Where" is the worst corner. The OTA and the bias
-block were simulated from their extracted layouts in every bench; "on the schematic" means that some other block of
-that bench was simulated from its schematic. The rows without a figure are on the open list, signoff/pending, with
-their reason. The same run gave SIGNOFF PASS for the OTA's own configuration, signoff/ota.toml (DRC, LVS, extraction,
-phase margin 58.67 deg worst on the extracted OTA, and its planted layout fault caught). A second .ci/run, on commit
-dffb240 (documents, and a shared entry point for the layout scripts whose GDS is unchanged), gave the same figures and
-verdicts in 38 minutes, from 05:03 to 05:41 UTC.
+The table below is spec/table.md of the CI command (`make test`, run by .ci/run on a clean clone) on commit 0f57240,
+2026-12-23 from 06:29 to 06:45 UTC (16 minutes of wall time on 8 cores; the longest deck was the refresh bench at
+409 s of ngspice analysis). "Where" is the worst corner. The OTA and the bias block were simulated from their
+extracted layouts in every bench; "on the schematic" means that some other block of that bench was simulated from
+its schematic. The rows without a figure are on the open list, signoff/pending, with their reason. The same run gave
+SIGNOFF PASS for the OTA's own configuration, signoff/ota.toml (DRC, LVS, extraction, phase margin 58.67 deg worst on
+the extracted OTA, and its planted layout fault caught).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

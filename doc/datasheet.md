@@ -76,7 +76,7 @@ its level through this blind window of about 9.3 ms and follows cmp again after 
 
 - pd must be high while VDDL comes up, because the sequencer is defined only once pd has cleared it.
 - At the first power-up C1 is empty. Detect is not valid until it has settled, which took 295 ms at tt, 252 ms at ss_cold and 291 ms at ff_hot
-  after the first release of pd, the last edge of detect in `make first-power-up` with the circuits of commit 9f66f21.
+  after the first release of pd, the last edge of detect in `make first-power-up` with the circuit files of commit 3292fe2.
   We advise 500 ms. The controller must ignore detect for that long after the first
   release of pd; no detect rose after it in the rest of each run.
 - A refresh while active blinds the channel for about 9.3 ms, ending about 75 ms after detect falls, which lies in
@@ -85,7 +85,7 @@ its level through this blind window of about 9.3 ms and follows cmp again after 
 ## Characteristics
 
 Figures from the CI command (`make test`: `signoff run` of signoff/swellsense.toml and signoff/ota.toml) on commit
-9f66f21, 2026-12-23, from 04:06 to 04:55 UTC. tt is 2.8 V and 27 C; ss_cold is 2.0 V and 0 C with high passives;
+0f57240, 2026-12-23, from 06:29 to 06:45 UTC. tt is 2.8 V and 27 C; ss_cold is 2.0 V and 0 C with high passives;
 ff_hot is 2.8 V and 70 C with low passives. The OTA and the bias block are simulated from their extracted layouts
 (capacitance only) in every bench; the reset switches, DAC, comparator and level shifters from their schematics.
 
@@ -129,7 +129,7 @@ The gain from the electrode to out2 with both OTAs in the external network, at t
 
 The channel bench at tt: a 5 mV battery step and a 1.0 mV triangle at code 0, a power-down, then two 1.0 mV and two
 6.4 mV triangles at code 15. The refresh under hold about 70 ms after the first 6.4 mV detect shows as a pulse of VTH
-and VREST. Both curves are drawn by `make plots` (scripts/plots.py) from runs at tt of the benches of commit 9f66f21.
+and VREST. Both curves are drawn by `make plots` (scripts/plots.py) from runs at tt of the benches, with the circuit files of commit 3292fe2.
 
 ![OTA layout](img/ota_layout.png)
 

@@ -163,8 +163,8 @@ islands, boosted recharge and refresh under hold).
 
 `make crossings` ran each block's shortest bench once at the crossings of the specification's ranges: ff at 2.0 V
 and 70 C with low passives (ff_low_hot), ss at 2.0 V and 0 C with low passives (ss_low_passives), and ff at 2.8 V and
-70 C with high passives (ff_high_passives), with the circuits of commit 9f66f21 and the OTA and bias block
-extracted. The triangle decks of this run still solved an operating point, which converged at each crossing; the decks
+70 C with high passives (ff_high_passives), with the circuit files that commit 3292fe2 holds (run in an earlier checkout, before those files were
+committed) and the OTA and bias block extracted. The triangle decks of this run still solved an operating point, which converged at each crossing; the decks
 start from a power-up since. No block stopped working and no row was missed, so no case was added as a row.
 
 | bench | figure | ff_low_hot | ss_low_passives | ff_high_passives |
@@ -184,8 +184,8 @@ start from a power-up since. No block stopped working and no row was missed, so 
 ## First power-up
 
 `make first-power-up` runs the whole circuit from 0 V on every node, with pd tied to VDDL while it rises over 100 us
-and released at 1 ms, a silent electrode, for 2.6 s at each corner (commit 9f66f21's circuits, OTA and bias block
-extracted). C1 starts empty, so stage 1 rails when hold first opens and charges C1 through R2. Detect rose once, as
+and released at 1 ms, a silent electrode, for 2.6 s at each corner (the circuit files of commit 3292fe2, run before they
+were committed, OTA and bias block extracted). C1 starts empty, so stage 1 rails when hold first opens and charges C1 through R2. Detect rose once, as
 a false detect, and its last edge fell 295 ms after the release of pd at tt, 252 ms at ss_cold and 291 ms at ff_hot;
 no detect rose in the 2.3 s after that, which held the refresh that followed the detect and the forced refresh 2 s
 later. ready rose 9.2 ms after the release at every corner. The first run at ff_hot did not finish within signoff's
@@ -195,12 +195,9 @@ the same deck, started on its own.
 ## CI
 
 The CI command (`make test`: `signoff run` of signoff/swellsense.toml and signoff/ota.toml, then the open list) was
-run by .ci/run on a clean clone of commit 9f66f21 with ../shared beside it. It took 49 min 18 s of wall time on 8
-cores (2026-12-23, 04:06 to 04:55 UTC), while the three first-power-up runs shared the machine for most of it.
-swellsense ended SIGNOFF OPEN with only the rows on the open list failing (the model, agreement and flow rows), and
-ota ended SIGNOFF PASS. The spec check of swellsense took 2941 s. The longest deck was the refresh bench, 895 s of
-ngspice analysis at its slowest corner; a wake-bench run took up to 722 s and the channel bench 450 s. Each
-configuration's planted fault was caught: fault_circuit by follower_pm, fault_layout by lvs. No whole-circuit run
-log of that run holds a gmin or source stepping message. A second .ci/run on commit dffb240, after documents and a
-shared entry point for the layout scripts (GDS compared identical with KLayout's LayoutDiff), gave the same table and
-verdicts in 38 min 14 s, with the second first-power-up run at ff_hot sharing the machine.
+run by .ci/run on a clean clone of commit 0f57240 with ../shared beside it. It took 16 min 27 s of wall time on 8
+cores (2026-12-23, 06:29 to 06:45 UTC), with single model runs sharing the machine in its last minutes. swellsense
+ended SIGNOFF OPEN with only the rows on the open list failing (the model, agreement and flow rows), and ota ended
+SIGNOFF PASS. The spec check of swellsense took 972 s. The longest deck was the refresh bench, 409 s of ngspice
+analysis at ss_cold. Each configuration's planted fault was caught: fault_circuit by follower_pm, fault_layout by
+lvs. Its table is the one in the README, with the same figures as an earlier run of the same files.
