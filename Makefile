@@ -3,7 +3,7 @@ CONFIGS := signoff/swellsense.toml signoff/ota.toml
 VVP := build/rtl/sequencer.vvp
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl rtl-test layout layout-png channel plots test crossings first-power-up clean
+.PHONY: all rtl rtl-test flow model-test layout layout-png channel plots records test crossings first-power-up clean
 
 all: rtl
 
@@ -19,6 +19,15 @@ rtl-test: rtl
 	iverilog -g2012 -Wall -o build/rtl/sequencer_tb.vvp rtl/sequencer.sv tests/rtl/sequencer_tb.sv
 	vvp -n build/rtl/sequencer_tb.vvp
 	yosys -q -l build/rtl/synth.log -p 'read_slang rtl/sequencer.sv; synth -top sequencer; check -assert; select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH_* t:$$_DLATCHSR_*'
+
+# SEQUENCER THROUGH OPENROAD
+# Place, route and time the sequencer on sky130hd, in build/flow.
+flow:
+	bash flow/run.sh
+
+# MODEL
+model-test:
+	python3 -m pytest -q tests/model
 
 # LAYOUTS
 layout:
@@ -52,13 +61,18 @@ first-power-up: rtl layout
 	  xargs -P 3 -I CORNER sh -c 'signoff sim $(LONG) first_power_up --corner CORNER --out build/long/first_power_up.CORNER > build/long/first_power_up.CORNER.log 2>&1'
 	cat build/long/first_power_up.*.log | grep "^first_power_up"
 
+# MODEL RECORDS
+# The threshold of every code and the noise spectrum at each corner, into doc/model_records.md.
+records: rtl layout
+	python3 model/records.py
+
 # DATASHEET CURVES
 plots: rtl layout
 	python3 scripts/plots.py
 
 # SIGN-OFF
 # Every configuration runs whole, even after one fails, and the open list is printed last.
-test: rtl layout
+test: rtl layout model-test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
