@@ -7,6 +7,10 @@ SKY130HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sequencer.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
+# CELLS
+# Magic's full DRC flags licon.8a inside the kit's clkdlybuf4s15_1, which hold repair otherwise picks.
+export DONT_USE_CELLS = sky130_fd_sc_hd__clkdlybuf4s15_1
+
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60

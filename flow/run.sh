@@ -11,7 +11,7 @@ number='^-?[0-9]+(\.[0-9]+)?$'
 # TOOLS AND KIT
 [[ -n ${FLOW_HOME:-} && -f $FLOW_HOME/Makefile ]] || fail "FLOW_HOME does not point at OpenROAD-flow-scripts"
 [[ -n ${PDK_ROOT:-} ]] || fail "PDK_ROOT is not set"
-for tool in make openroad yosys klayout python3; do
+for tool in make openroad yosys klayout magic python3; do
     command -v "$tool" > /dev/null || fail "$tool is not on PATH"
 done
 
@@ -62,9 +62,31 @@ for corner in slow fast; do
     slack[$corner]=$(awk -v setup="$setup" -v hold="$hold" 'BEGIN { print (setup < hold) ? setup : hold }')
 done
 
+# MAGIC DRC
+# The full rule deck of Magic on the final GDS, as a second opinion beside the flow's KLayout deck.
+cat > "$work/magic_drc.tcl" <<TCL
+gds read $results/6_final.gds
+load sequencer
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set count 0
+foreach {why boxes} [drc listall why] {
+    puts "magic drc: \$why: [llength \$boxes]"
+    incr count [llength \$boxes]
+}
+puts "result magic_drc \$count"
+quit -noprompt
+TCL
+magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$work/magic_drc.tcl" \
+    > "$work/magic_drc.log" 2>&1 || fail "Magic DRC failed, see $work/magic_drc.log"
+magic_drc=$(sed -n 's/^result magic_drc //p' "$work/magic_drc.log")
+[[ $magic_drc =~ ^[0-9]+$ ]] || fail "no Magic DRC count in $work/magic_drc.log"
+
 # VIOLATIONS
 # Counted: detailed-route DRC errors, nets that break the antenna rule after routing, max slew, capacitance and
-# fanout violations at the finish stage, KLayout DRC errors on the final GDS, and nets without a wire.
+# fanout violations at the finish stage, KLayout and Magic DRC errors on the final GDS, and nets without a wire.
 violations=$(python3 - "$logs" "$reports/6_drc_count.rpt" <<'PYTHON'
 import json
 import sys
@@ -90,7 +112,7 @@ print(total)
 PYTHON
 ) || fail "could not read the flow's violation counts"
 [[ $violations =~ ^[0-9]+$ ]] || fail "violation count '$violations' is not a number"
-violations=$((violations + unrouted[slow]))
+violations=$((violations + magic_drc + unrouted[slow]))
 
 # FIGURES
 # signoff names each figure after the bench, so these become flow.slack_slow_ns and so on.
