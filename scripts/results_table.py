@@ -1,0 +1,121 @@
+"""Writes the datasheet's results table from the figures of a `signoff run`.
+
+    python3 scripts/results_table.py BUILD RUN
+
+BUILD is the build folder of that run (holding signoff/swellsense/spec/values.csv and signoff/ota/spec/values.csv)
+and RUN the words that name it in the datasheet. The table replaces the lines between the two markers in
+doc/datasheet.md.
+"""
+
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+START = "<!-- results table: written by scripts/results_table.py -->"
+END = "<!-- end of results table -->"
+
+# Where a figure comes from, for rows that are not plain decks.
+SOURCES = {
+    "model_threshold": "model, from block decks (OTA and bias extracted)",
+    "model_agreement": "model and whole circuit (OTA and bias extracted)",
+    "logic_bench": "RTL in Icarus",
+    "logic_reset": "RTL in Icarus",
+    "flow_slack_slow": "routed sequencer (OpenROAD)",
+    "flow_slack_fast": "routed sequencer (OpenROAD)",
+    "flow_violations": "routed sequencer (OpenROAD)",
+}
+NETLISTS = {
+    "configured": "OTA and bias extracted",
+    "schematic": "OTA and bias extracted, other blocks schematic",
+    "layout": "extracted layout",
+}
+
+
+def rows(limits):
+    return [row for row in tomllib.loads(limits.read_text())["spec"]]
+
+
+def project_rows(config):
+    return [row for row in tomllib.loads(config.read_text()).get("spec", [])]
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        text = f"{low:g} to {high:g}"
+    elif low is not None:
+        text = f"at least {low:g}"
+    else:
+        text = f"at most {high:g}"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def number(value):
+    value = float(value)
+    return f"{value:.4g}" if value != 0 else "0"
+
+
+def read_values(path):
+    values = defaultdict(lambda: defaultdict(list))
+    sources = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split(",")[0].split()[0]
+            values[record["row"]][corner].append(float(record["value"]))
+            sources[record["row"]] = record["netlist"]
+    return values, sources
+
+
+def cell(found):
+    if not found:
+        return ""
+    if len(found) == 1:
+        return number(found[0])
+    return f"{number(min(found))} to {number(max(found))}"
+
+
+def table(build):
+    specs = rows(ROOT / "signoff" / "swellsense.limits.toml") + project_rows(ROOT / "signoff" / "swellsense.toml")
+    values, netlists = read_values(build / "signoff" / "swellsense" / "spec" / "values.csv")
+    ota_values, ota_netlists = read_values(build / "signoff" / "ota" / "spec" / "values.csv")
+    for spec in rows(ROOT / "signoff" / "ota.limits.toml"):
+        name = f"ota: {spec['name']}"
+        specs.append(dict(spec, name=name))
+        values[name] = ota_values[spec["name"]]
+        netlists[name] = ota_netlists.get(spec["name"], "")
+    lines = ["| row | figure | unit | " + " | ".join(CORNERS) + " | limit | source |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for spec in specs:
+        name = spec["name"]
+        if name not in values:
+            raise SystemExit(f"the run has no figure for row {name}")
+        source = SOURCES.get(name) or NETLISTS.get(netlists.get(name, ""), netlists.get(name, ""))
+        statistic = f", {spec['statistic']} of {spec['samples']} samples" if spec.get("samples") else ""
+        cells = [cell(values[name].get(corner)) for corner in CORNERS]
+        lines.append(f"| {name} | {spec['about']}{statistic} | {spec.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {limit_text(spec)} | {source} |")
+    return lines
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit(__doc__)
+    build, run = Path(sys.argv[1]), sys.argv[2]
+    datasheet = ROOT / "doc" / "datasheet.md"
+    text = datasheet.read_text()
+    if START not in text or END not in text:
+        raise SystemExit("doc/datasheet.md has no results-table markers")
+    block = [START, "", f"Every row at every corner that binds it, from {run}. A blank cell is a corner that the row "
+             "does not bind; two figures are the least and greatest of that corner's cases or the mean less and plus "
+             "three sigma of its mismatch samples.", ""] + table(build) + ["", END]
+    before, rest = text.split(START, 1)
+    after = rest.split(END, 1)[1]
+    datasheet.write_text(before + "\n".join(block) + after)
+
+
+if __name__ == "__main__":
+    main()

@@ -70,22 +70,28 @@ the extracted OTA, and its planted layout fault caught).
 ## Set-up
 
 The project needs ngspice 45 with XSPICE and its Icarus co-simulation library (`ivlng.so`), Icarus Verilog, Yosys
-with `read_slang`, Magic, Netgen, KLayout and a Python with its `klayout` module (`$PYTHON_EXE`, or `python3`), the
-sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of the specification. Only a
-last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the
-open list in `signoff/pending`.
+with `read_slang`, Magic, Netgen, KLayout and a Python with its `klayout` module (`$PYTHON_EXE`, or `python3`),
+OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, a `python3` with NumPy and pytest for the
+model, and `signoff`, the sign-off tool that judges every row of the specification. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the open list in
+`signoff/pending`. .ci/run installs NumPy and pytest in a virtual environment of its own.
 
 Build the sequencer and the layouts, and run the whole channel at the typical corner:
 
     make channel
 
-Run the tests (every bench of both configurations at every corner of its rows, the planted faults, then the open
-list):
+Run the tests (the model's unit tests, then every bench of both configurations at every corner of its rows, the
+planted faults, then the open list):
 
     make test
 
+The model of errors and noise (model/channel.py) takes its parameters from block decks that model/bench.py runs at
+each corner and mismatch sample; the model and agreement benches of signoff/swellsense.toml call it. The sequencer
+goes through the OpenROAD flow by `make flow` (flow/run.sh), which the flow bench also runs.
+
 Runs outside CI:
 
+    make records          # the model's threshold of every code and noise spectrum at each corner, into doc/model_records.md
     make crossings        # each block's shortest bench at the crossings of the ranges, into build/long
     make first-power-up   # the first power-up from 0 V at three corners, into build/long
     make plots            # the datasheet's curves; needs matplotlib (pip install matplotlib)

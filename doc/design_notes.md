@@ -3,7 +3,7 @@
 Each entry is a failure met while building the channel, with its cause and the fix taken. A figure names the run
 that made it; `sim BENCH C` stands for `signoff sim signoff/swellsense.toml BENCH --corner C` on the schematic, and
 `sim BENCH C case=N` for one case of the wake bench. The first cut is described first, then revision 2 (hold
-islands, boosted recharge and refresh under hold).
+islands, boosted recharge and refresh under hold), then the model and the sequencer's flow.
 
 ## First cut: channel
 
@@ -158,6 +158,56 @@ islands, boosted recharge and refresh under hold).
   detect falls, at every corner. refresh_rest and refresh_cases are new with it.
 - follower_pm and follower_pm_boost hold the follower loop of OTA 1 on island 1; wake_mismatch, wake_battery_step,
   wake_out2_high, wake_out1_low and wake_out1_high hold the wake-up cases of the plan.
+
+## Model
+
+The model (model/channel.py) takes every parameter from four block decks in model/decks, which model/bench.py runs
+through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at each corner and mismatch sample. Each deck of a sample draws from a
+seed of its own, derived from the sample's seed, so that blocks in different decks do not repeat one another's
+mismatch draws.
+
+| deck | parameters |
+|---|---|
+| stages | each OTA's open-loop gain in the channel with its real load, 0.1 Hz to 100 kHz; the rest of out2 against VREST |
+| ota_noise | the OTA's input-referred noise density, from .noise with the OTA as a follower |
+| dac | VTH - VREST of every code after the sequencer's refresh, and again 2 s later |
+| comparator | the offset at the threshold level of every code |
+
+- **A one-pole OTA put the band-centre gain 7% high.** The first model took A0 at 0.01 Hz and the gain-bandwidth at
+  300 Hz, and gave 713 at 120 Hz at tt against 669 from .ac of the transistors (noise bench). In the channel OTA 1
+  drives R2 and C3 in series with R3, and its gain at 120 Hz is 273 at -73 deg, not 315 at -90 deg (stages deck,
+  tt). Stage 1's input impedance is capacitive there, so its loop gain is close to the real axis and the gain error
+  is set by that phase. Fix: the model interpolates each OTA's gain from the deck's .ac table (log magnitude and
+  unwrapped phase, linear in log frequency) and refuses a frequency outside it. It then gave 668.9 at 120 Hz and
+  edges of 50.36 and 295.3 Hz at tt, against 669, 50.4 and 295 Hz from the noise bench.
+- **d_cosim does not fail on a missing program.** The first agreement run, with build/rtl not made, printed only a
+  warning that the co-simulator's input and output counts did not match, and ran on with a silent sequencer. The
+  bench now stops when the sequencer is not built and treats that warning in any log as a failure.
+- **The staircase's figure is quantised.** The staircase rises in steps of 2.5% of the model's threshold, and the
+  transistors' threshold is taken midway between the last step missed and the first detected, so the figure is
+  known to 1.25%. Every corner detected from the step at 1.025 on (agreement bench, and `make plots` at codes 7 and 15
+  at tt), which reads as 1.25%.
+
+At tt the model's own decks give an electrode-referred noise of
+8.77 uVrms (noise bench 8.65), and the threshold error is worst at code 12 (ratio 0.107), where the gain of 669
+and the DAC's gain of 0.997 both lower the threshold. Under mismatch (20 samples) the ratio's mean plus three sigma
+was 0.317 at tt, 0.314 at ss_cold and 0.322 at ff_hot (`signoff sim signoff/swellsense.toml model --corner C
+--samples 20`, commit 15d159f), mostly from the comparator's offset.
+
+## Sequencer flow
+
+flow/run.sh runs the stock OpenROAD flow on sky130hd with both Liberty corners (ss 100 C 1.60 V, ff -40 C 1.95 V)
+and then times the routed sequencer at each corner alone, with the flow's parasitics and derates of 0.95 and 1.05.
+The flow's own `make lvs` is left out, because its KLayout deck stops on a resistor without a value in the cells'
+CDL.
+
+- **Magic's full DRC flagged 40 licon.8a in the first routed sequencer,** all inside instances of the kit's
+  sky130_fd_sc_hd__clkdlybuf4s15_1 that hold repair had placed; the flow's KLayout deck reported none. Fix: that
+  cell is on the flow's do-not-use list, and the script now counts Magic's DRC errors too. Magic then reported none,
+  and the slack was 0.607 ns (slow) and 0.150 ns (fast), both hold on synchroniser paths (`make flow`, commit
+  40ceb53).
+- The asynchronous inputs (pd, c and cmp) have no hold or removal check, since each reaches only a synchroniser's
+  first stage, and every other register holds its reset value until release_sync has settled.
 
 ## Crossings
 
