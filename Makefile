@@ -3,7 +3,7 @@ CONFIGS := signoff/swellsense.toml signoff/ota.toml
 VVP := build/rtl/sequencer.vvp
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl rtl-test flow model-test layout layout-png channel plots records test crossings first-power-up clean
+.PHONY: all rtl rtl-bench rtl-test flow model-test layout layout-png channel plots records test crossings first-power-up clean
 
 all: rtl
 
@@ -14,11 +14,17 @@ $(VVP): rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ rtl/sequencer.sv
 
-# Testbench, then synthesis that must leave no latch or loop
-rtl-test: rtl
+# Testbench, then synthesis that must leave no latch or loop. rtl-bench prints the testbench's counts for the
+# sign-off bench and fails only when something can't run; rtl-test also fails on a nonzero count.
+rtl-bench: rtl
 	iverilog -g2012 -Wall -o build/rtl/sequencer_tb.vvp rtl/sequencer.sv tests/rtl/sequencer_tb.sv
-	vvp -n build/rtl/sequencer_tb.vvp
+	vvp -n build/rtl/sequencer_tb.vvp > build/rtl/sequencer_tb.log || { cat build/rtl/sequencer_tb.log; exit 1; }
+	cat build/rtl/sequencer_tb.log
 	yosys -q -l build/rtl/synth.log -p 'read_slang rtl/sequencer.sv; synth -top sequencer; check -assert; select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH_* t:$$_DLATCHSR_*'
+
+rtl-test: rtl-bench
+	grep -q '^failures = 0$$' build/rtl/sequencer_tb.log
+	grep -q '^unknown_outputs = 0$$' build/rtl/sequencer_tb.log
 
 # SEQUENCER THROUGH OPENROAD
 # Place, route and time the sequencer on sky130hd, in build/flow.

@@ -31,7 +31,8 @@ import channel as model  # noqa: E402
 def assembled(bench):
     """The run folder of a fresh `signoff sim` of the bench at tt."""
     out = ROOT / "build" / "plots" / bench
-    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "-j", "1", "--out", str(out)], cwd=ROOT, check=True)
+    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0", "-j", "1", "--out", str(out)],
+                   cwd=ROOT, check=True)
     return out
 
 
@@ -133,20 +134,26 @@ def gain(model_tt):
 def wake():
     names = "v(xchan.vrest) v(out1) v(out2) v(hold) v(recharge) v(ready)"
     work = rerun(assembled("wake"), "wake", lambda text: re.sub(r"(?m)^\.save .*$", f".save {names}", text))
-    waves = read_raw(work / "out.raw")
-    release = 1.11
+    draw_wake(read_raw(work / "out.raw"))
+
+
+def draw_wake(waves, release=1.11):
+    """Each OTA output against VREST from the release of pd, with the sequencer's hold, recharge and ready."""
     keep = [k for k, t in enumerate(waves["time"]) if release - 1e-3 <= t]
     time = [(waves["time"][k] - release) * 1e3 for k in keep]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 5), gridspec_kw={"height_ratios": [3, 1]})
-    for name, label in (("v(out1)", "out1"), ("v(out2)", "out2"), ("v(xchan.vrest)", "VREST")):
-        top.plot(time, [waves[name][k] for k in keep], lw=0.8, label=label)
-    top.set_ylabel("V")
+    for name, label in (("v(out1)", "out1 - VREST"), ("v(out2)", "out2 - VREST")):
+        top.plot(time, [(waves[name][k] - waves["v(xchan.vrest)"][k]) * 1e3 for k in keep], lw=0.8, label=label)
+    for level in (-5, 5):
+        top.axhline(level, color="k", ls=":", lw=0.8)
+    top.set_ylim(-20, 20)
+    top.set_ylabel("mV")
     top.legend(loc="upper right", fontsize=8)
-    for offset, (name, label) in enumerate((("v(hold)", "hold"), ("v(recharge)", "recharge"), ("v(ready)", "ready"))):
-        bottom.plot(time, [waves[name][k] / 1.8 + 1.2 * offset for k in keep], lw=0.8, label=label)
+    for offset, name in enumerate(("v(hold)", "v(recharge)", "v(ready)")):
+        bottom.plot(time, [waves[name][k] / max(waves[name]) + 1.2 * offset for k in keep], lw=0.8)
     bottom.set_yticks([0.5, 1.7, 2.9], ["hold", "recharge", "ready"])
     bottom.set_xlabel("time from the release of pd (ms)")
-    top.set_title("Wake-up at tt after one second of activity (wake bench)")
+    top.set_title("Wake-up at tt after one second of activity (wake bench); dotted: 5 mV from rest")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "img" / "wake.png", dpi=80)
 
