@@ -96,7 +96,8 @@ def table(build):
         source = SOURCES.get(name) or NETLISTS.get(netlists.get(name, ""), netlists.get(name, ""))
         statistic = f", {spec['statistic']} of {spec['samples']} samples" if spec.get("samples") else ""
         cells = [cell(values[name].get(corner)) for corner in CORNERS]
-        lines.append(f"| {name} | {spec['about']}{statistic} | {spec.get('unit', '')} | " + " | ".join(cells)
+        about = spec['about'].replace('|', '\\|')
+        lines.append(f"| {name} | {about}{statistic} | {spec.get('unit', '')} | " + " | ".join(cells)
                      + f" | {limit_text(spec)} | {source} |")
     return lines
 

@@ -25,13 +25,14 @@ scripts in `layout/`. The datasheet is `doc/datasheet.md`, and the failures met 
 
 ## Results
 
-The table below is spec/table.md of the CI command (`make test`, run by .ci/run on a clean clone) on commit 0f57240,
-2026-12-23 from 06:29 to 06:45 UTC (16 minutes of wall time on 8 cores; the longest deck was the refresh bench at
-409 s of ngspice analysis). "Where" is the worst corner. The OTA and the bias block were simulated from their
-extracted layouts in every bench; "on the schematic" means that some other block of that bench was simulated from
-its schematic. The rows without a figure are on the open list, signoff/pending, with their reason. The same run gave
-SIGNOFF PASS for the OTA's own configuration, signoff/ota.toml (DRC, LVS, extraction, phase margin 58.67 deg worst on
-the extracted OTA, and its planted layout fault caught).
+The table below is spec/table.md of the CI command (`make test`, run by .ci/run on a clean clone) on commit 11ea164,
+2026-12-23 from 07:41 to 08:08 UTC (27 minutes of wall time on 8 cores; the longest deck was the refresh bench at
+291 s of ngspice analysis, and each agreement staircase took about 220 s). It ended SIGNOFF PASS for both
+configurations, with every planted fault caught and nothing on the open list, signoff/pending. "Where" is the worst
+corner. The OTA and the bias block were simulated from their extracted layouts in every bench; "on the schematic"
+means that some other block of that bench was simulated from its schematic. The model rows come from the model's
+block decks, and the flow rows from the routed sequencer. The OTA's own configuration, signoff/ota.toml, passed DRC,
+LVS and extraction, with a phase margin of 58.67 deg worst on the extracted OTA and its planted layout fault caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -43,14 +44,14 @@ the extracted OTA, and its planted layout fault caught).
 | comparator input offset, untrimmed, mean and three sigma of fixed-seed mismatch, at threshold levels across the input range | at least -15, at most 15 | -11.82 | mV | ff_hot level=9, 3sigma of 30 samples | -11.82 | 9.1225 | met on the schematic |
 | OTA phase margin at a closed-loop gain of 20 into 50 pF, extracted | at least 50 | 58.674 | deg | ff_hot | 58.674 | 62.619 | met |
 | first-stage loop phase margin at its gain of 33 with its real load | at least 50 | 86.827 | deg | ss_cold | 86.827 | 88.1 | met |
-| model, untrimmed: worst code's \|threshold - (c+1)*VDD/(32*660)\| over 15% of that plus 40 uV | at most 1 |  |  |  |  |  | not measured |
-| model against transistors on the code-0 standard-triangle threshold | at most 10 |  | % |  |  |  | not measured |
+| model, untrimmed: worst code's \|threshold - (c+1)*VDD/(32*660)\| over 15% of that plus 40 uV | at most 1 | 0.32186 |  | ff_hot, 3sigma of 20 samples | -0.066983 | 0.32186 | met on the schematic |
+| model against transistors on the code-0 standard-triangle threshold | at most 10 | 1.25 | % | tt | 1.25 | 1.25 | met on the schematic |
 | whole circuit on transistors at code 15: 1.0 mV triangles ignored, 6.4 mV triangles detected | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | self-checking sequencer bench against its reference model, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | sequencer outputs that are unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup or hold slack of the routed sequencer at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup or hold slack of the routed sequencer at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| worst setup or hold slack of the routed sequencer at the slow corner, 5% derate | at least 0 | 0.6072 | ns | tt | 0.6072 | 0.6072 | met |
+| worst setup or hold slack of the routed sequencer at the fast corner, 5% derate | at least 0 | 0.1504 | ns | tt | 0.1504 | 0.1504 | met |
+| routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | electrode-referred noise from 70 to 200 Hz, estimated from .noise | at most 12 | 9.7977 | uVrms | ff_hot | 8.2795 | 9.7977 | met (stretch) |
 | comparator delay for a 100 mV step with 15 mV overdrive | at most 40 | 27.414 | us | ss_cold | 22.075 | 27.414 | met on the schematic (stretch) |
 | OTA 1 loop phase margin as a follower on island 1 with C1 through the recharge path, boosted bias (coarse recharge) | at least 45 | 73.454 | deg | ff_hot | 73.454 | 80.378 | met on the schematic |

@@ -80,66 +80,171 @@ its level through this blind window of about 9.3 ms and follows cmp again after 
   We advise 500 ms. The controller must ignore detect for that long after the first
   release of pd; no detect rose after it in the rest of each run.
 - A refresh while active blinds the channel for about 9.3 ms, ending about 75 ms after detect falls, which lies in
-  the ventricular refractory period.
+  the ventricular refractory period. A refresh forced by the 2 s interval blinds it for the same time wherever it
+  falls.
+- c may change at any time. A new code is taken only when two successive synchronised samples agree, and reaches the
+  threshold array at the next refresh.
+
+## Wake-up timing
+
+From the release of pd, ready rises at edge 299, 9.2 ms later at 32.768 kHz (2 or 3 clock periods of synchroniser,
+then 300 edges). Both OTA outputs were within 5 mV of rest by then at every corner, after a power-down that began at
+rest, after a 10 mV rise of the battery between two refreshes, and after one that began with out2 or out1 at a rail.
+The channel is blind from the release to ready; detect stays low and ready high from then on.
+
+![Wake-up](img/wake.png)
+
+## Threshold
+
+The input threshold of code c is the amplitude of a 120 Hz sine at the electrode that trips the comparator,
+(VTH - Vout2 + Vos) / |H(120 Hz)|, where Vout2 is out2 at rest and Vos the comparator's offset, taken as its trip
+point less VTH. The specification's threshold is (c+1) VDD/(32 x 660), and the model's error stays within 15% of it
+plus 40 uV at every code.
+
+The model (model/channel.py) computes the threshold of every code from parameters that block decks make at the same
+corner and mismatch sample: each OTA's open-loop gain into its real load (as a table over frequency), the DAC's step
+at every code after a refresh and 2 s later, the comparator's offset at every threshold level, and the rest of out2.
+The network's values are those of the benches. Each stage's gain is -Zf/Zi reduced by its loop gain, and the
+standard triangle's threshold follows through the channel's transfer function. The records of every code at every
+corner, and the electrode-referred noise spectrum, are in Model records (`make records`).
+
+![Threshold against code](img/threshold.png)
+
+Thresholds in uV, just after a refresh, from the model at each corner without mismatch (`make plots` and `make
+records` on commit 15d159f), with the transistors' standard-triangle threshold at three codes.
+
+| code | specification, 2.8 V | tt | specification, 2.0 V | ss_cold | ff_hot | standard triangle, tt, model | standard triangle, tt, transistors |
+|---|---|---|---|---|---|---|---|
+| 0 | 132.6 | 126.6 | 94.7 | 92.1 | 127.0 | 213 | 216 |
+| 1 | 265.2 | 257.0 | 189.4 | 185.4 | 258.2 | 433 |  |
+| 2 | 397.7 | 387.4 | 284.1 | 278.6 | 389.3 | 653 |  |
+| 3 | 530.3 | 517.9 | 378.8 | 371.7 | 520.5 | 872 |  |
+| 4 | 662.9 | 648.3 | 473.5 | 464.7 | 651.6 | 1092 |  |
+| 5 | 795.5 | 778.7 | 568.2 | 557.7 | 782.8 | 1312 |  |
+| 6 | 928.0 | 909.1 | 662.9 | 650.7 | 913.9 | 1531 |  |
+| 7 | 1060.6 | 1039.5 | 757.6 | 743.7 | 1045.0 | 1751 | 1773 |
+| 8 | 1193.2 | 1169.9 | 852.3 | 836.7 | 1176.2 | 1971 |  |
+| 9 | 1325.8 | 1300.3 | 947.0 | 929.9 | 1307.3 | 2190 |  |
+| 10 | 1458.3 | 1430.7 | 1041.7 | 1023.1 | 1438.4 | 2410 |  |
+| 11 | 1590.9 | 1561.1 | 1136.4 | 1116.2 | 1569.6 | 2630 |  |
+| 12 | 1723.5 | 1691.5 | 1231.1 | 1209.3 | 1700.7 | 2850 |  |
+| 13 | 1856.1 | 1822.2 | 1325.8 | 1302.3 | 1831.9 | 3070 |  |
+| 14 | 1988.6 | 1953.8 | 1420.5 | 1395.3 | 1963.1 | 3291 |  |
+| 15 | 2121.2 | 2085.5 | 1515.2 | 1488.3 | 2095.1 | 3513 | 3469 |
+
+The transistor figures come from one whole-circuit run at each code with a staircase of standard triangles from 0.85
+to 1.15 of the model's threshold in steps of 2.5%; the figure lies midway between the last step missed and the first
+detected, so it is known to 1.25%.
+
+## Noise
+
+The electrode-referred noise comes from the network's resistors and both OTAs, each OTA's input noise taken from
+.noise of the OTA alone. The model gives 8.77 uVrms from 70 to 200 Hz at tt, 8.39 at ss_cold and 9.93 at ff_hot, and
+the densities below (`make records` on commit 15d159f); the noise bench's .noise of the whole network is in the
+results.
+
+| frequency (Hz) | tt (nV/sqrt(Hz)) | ss_cold | ff_hot |
+|---|---|---|---|
+| 10 | 827 | 795 | 911 |
+| 70 | 649 | 622 | 732 |
+| 120 | 724 | 693 | 820 |
+| 200 | 920 | 880 | 1044 |
+| 1000 | 3606 | 3446 | 4109 |
 
 ## Characteristics
 
 Figures from the CI command (`make test`: `signoff run` of signoff/swellsense.toml and signoff/ota.toml) on commit
-0f57240, 2026-12-23, from 06:29 to 06:45 UTC. tt is 2.8 V and 27 C; ss_cold is 2.0 V and 0 C with high passives;
-ff_hot is 2.8 V and 70 C with low passives. The OTA and the bias block are simulated from their extracted layouts
-(capacitance only) in every bench; the reset switches, DAC, comparator and level shifters from their schematics.
+11ea164, 2026-12-23, from 07:41 to 08:08 UTC, which ended SIGNOFF PASS for both. tt is 2.8 V and 27 C; ss_cold is
+2.0 V and 0 C with high passives; ff_hot is 2.8 V and 70 C with low passives. The OTA and the bias block are simulated from their extracted layouts (capacitance only) in every
+bench; the reset switches, DAC, comparator and level shifters from their schematics.
 
-| parameter | tt | ss_cold | ff_hot | limit |
-|---|---|---|---|---|
-| battery current, active, 110 ms with a wake-up and a refresh (nA) | 290.0 | | | at most 400, tt |
-| battery current, power-down (nA) | | | 0.155 | at most 10, ff_hot |
-| release of pd to ready, outputs within 5 mV of rest (ms) | 9.24 | 9.24 | 9.24 | at most 10 |
-| the same after a 10 mV battery rise, out2 at the high rail, out1 at either rail (ms) | 9.24 | 9.24 | 9.24 | at most 10 |
-| distance of either OTA output from VREST after ready, 3 sigma of 8 samples (mV) | 3.11 | | | at most 5 |
-| output edges before ready | 0 | 0 | 0 | 0 |
-| three 1.0 mV triangles at code 0, detected | 3 | 3 | 3 | 3 |
-| code 15: 1.0 mV triangles ignored, 6.4 mV detected, wrong decisions | 0 | | | 0 |
-| false detects across refreshes while active | 0 | 0 | 0 | 0 |
-| out2 from VREST at the end of a refresh's blind window (mV) | 1.09 | 0.72 | 1.42 | at most 5 |
-| VREST step while live (uV) | 0.03 | 0.02 | 0.05 | at most 80 |
-| VREST droop over 1 s (uV) | 3.3 | | 27.2 | within 80 |
-| VTH - VREST droop over 1 s (uV) | -0.6 | | -84.4 | within 1000 |
-| OTA quiescent current, each (nA) | 85.0 | 75.7 | 87.0 | |
-| OTA open-loop gain (dB) | 76.6 | 75.6 | 75.8 | |
-| OTA phase margin, gain 20 into 50 pF (deg) | 60.75 | 62.62 | 58.67 | at least 50 |
-| stage-1 loop phase margin (deg) | 87.6 | 86.8 | 88.1 | at least 50 |
-| follower phase margin on island 1, normal and boosted (deg) | 60.7, 76.3 | 64.0, 80.4 | 58.1, 73.5 | at least 45 |
-| comparator offset, mean and 3 sigma of 30 samples, levels 9, 16, 24 (mV) | -11.6 to 7.6 | -10.6 to 9.1 | -11.8 to 5.1 | within 15 |
-| comparator delay, 100 mV step, 15 mV overdrive (us) | 22.5 | 27.4 | 22.1 | at most 40 (stretch) |
-| noise from 70 to 200 Hz, electrode-referred, from .noise (uVrms) | 8.65 | 8.28 | 9.80 | at most 12 (stretch) |
-| gain at 120 Hz, electrode to out2 | 669 | 670 | 665 | 660 (plan) |
-| 3 dB edges of the channel (Hz) | 50.4, 295 | 50.2, 284 | 50.1, 294 | |
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| OTA quiescent current, each (nA) | 85.0 | 75.7 | 87.0 |
+| OTA open-loop gain, gain-20 stage into 50 pF (dB) | 76.6 | 75.6 | 75.8 |
+| OTA gain-bandwidth (kHz) | 51.1 | 44.5 | 51.4 |
+| gain at 120 Hz, electrode to out2, transistors (noise bench) | 668.7 | 669.9 | 664.6 |
+| 3 dB edges of the channel, transistors (Hz) | 50.4, 295 | 50.2, 284 | 50.1, 294 |
+| gain at 120 Hz and 3 dB edges, model (Hz) | 668.9; 50.4, 295 | 670.1; 50.2, 284 | 664.9; 50.1, 294 |
+| code-0 standard-triangle threshold, model and transistors (uV) | 213.2, 215.9 | 156.3, 158.3 | 213.9, 216.5 |
 
-The OTA current, gain and loop figures are printed by the ota_loop bench, the gain and edges by the noise bench, in
-the same run. Blank cells are corners that the row does not bind. The model, agreement and logic-flow rows are not
-built yet (signoff/pending).
+The OTA figures are printed by the ota_loop bench, the transistor gain and edges by the noise bench and the
+thresholds by the agreement bench, in the same run; the model's gain and edges come from `make records` on commit
+15d159f.
+
+## Results
+
+<!-- results table: written by scripts/results_table.py -->
+
+Every row at every corner that binds it, from the CI command on commit 11ea164 (2026-12-23, 07:41 to 08:08 UTC, SIGNOFF PASS). A blank cell is a corner that the row does not bind; two figures are the least and greatest of that corner's cases or the mean less and plus three sigma of its mismatch samples.
+
+| row | figure | unit | tt | ss_cold | ff_hot | limit | source |
+|---|---|---|---|---|---|---|---|
+| active_current | battery-rail current when active, including the DAC refresh, extracted OTAs, reference and logic rail excluded | nA | 290 |  |  | at most 400 | OTA and bias extracted, other blocks schematic |
+| powerdown_current | battery-rail current in power-down, transistors | nA |  |  | 0.1555 | at most 10 | OTA and bias extracted, other blocks schematic |
+| wake_time | release of power-down to ready, with each OTA output within 5 mV of rest, transistors | ms | 9.242 | 9.242 | 9.242 | at most 10 | OTA and bias extracted, other blocks schematic |
+| quiet_until_ready | output edges (detect, or ready falling) before ready rises |  | 0 | 0 | 0 | at most 0 | OTA and bias extracted, other blocks schematic |
+| triangle_detect | of three 1.0 mV standard triangles (2 ms rise, 13 ms fall) at code 0, those detected; whole circuit, extracted OTAs |  | 3 | 3 | 3 | at least 3 | OTA and bias extracted, other blocks schematic |
+| comparator_offset | comparator input offset, untrimmed, mean and three sigma of fixed-seed mismatch, at threshold levels across the input range, 3sigma of 30 samples | mV | -11.56 to 7.645 | -10.59 to 9.123 | -11.82 to 5.095 | -15 to 15 | OTA and bias extracted, other blocks schematic |
+| ota_phase_margin | OTA phase margin at a closed-loop gain of 20 into 50 pF, extracted | deg | 60.75 | 62.62 | 58.67 | at least 50 | OTA and bias extracted |
+| stage1_phase_margin | first-stage loop phase margin at its gain of 33 with its real load | deg | 87.57 | 86.83 | 88.1 | at least 50 | OTA and bias extracted |
+| model_threshold | model, untrimmed: worst code's \|threshold - (c+1)*VDD/(32*660)\| over 15% of that plus 40 uV, 3sigma of 20 samples |  | -0.0309 to 0.3172 | -0.06698 to 0.3137 | -0.05604 to 0.3219 | at most 1 | model, from block decks (OTA and bias extracted) |
+| model_agreement | model against transistors on the code-0 standard-triangle threshold | % | 1.25 | 1.25 | 1.25 | at most 10 | model and whole circuit (OTA and bias extracted) |
+| function_typical | whole circuit on transistors at code 15: 1.0 mV triangles ignored, 6.4 mV triangles detected |  | 0 |  |  | at most 0 | OTA and bias extracted, other blocks schematic |
+| logic_bench | self-checking sequencer bench against its reference model, Icarus |  | 0 |  |  | at most 0 | RTL in Icarus |
+| logic_reset | sequencer outputs that are unknown after reset, Icarus |  | 0 |  |  | at most 0 | RTL in Icarus |
+| flow_slack_slow | worst setup or hold slack of the routed sequencer at the slow corner, 5% derate | ns | 0.6072 |  |  | at least 0 | routed sequencer (OpenROAD) |
+| flow_slack_fast | worst setup or hold slack of the routed sequencer at the fast corner, 5% derate | ns | 0.1504 |  |  | at least 0 | routed sequencer (OpenROAD) |
+| flow_violations | routing and DRC violations of the routed sequencer |  | 0 |  |  | at most 0 | routed sequencer (OpenROAD) |
+| noise | electrode-referred noise from 70 to 200 Hz, estimated from .noise | uVrms | 8.653 | 8.279 | 9.798 | at most 12 (stretch) | OTA and bias extracted |
+| comparator_delay | comparator delay for a 100 mV step with 15 mV overdrive | us | 22.51 | 27.41 | 22.07 | at most 40 (stretch) | OTA and bias extracted, other blocks schematic |
+| follower_pm_boost | OTA 1 loop phase margin as a follower on island 1 with C1 through the recharge path, boosted bias (coarse recharge) | deg | 76.3 | 80.38 | 73.45 | at least 45 | OTA and bias extracted, other blocks schematic |
+| follower_pm | OTA 1 loop phase margin as a follower on island 1 with C1 through the recharge path, normal bias (fine recharge) | deg | 60.72 | 64.04 | 58.08 | at least 45 | OTA and bias extracted, other blocks schematic |
+| rest_droop | VREST change over one second of holding after a refresh, DAC with its real drivers | uV | 3.269 |  | 27.2 | -80 to 80 | OTA and bias extracted, other blocks schematic |
+| threshold_droop | VTH - VREST change over one second of holding after a refresh | uV | -0.5941 |  | -84.4 | -1000 to 1000 | OTA and bias extracted, other blocks schematic |
+| wake_mismatch | largest distance of either OTA output from VREST from ready to 20 ms after the wake-up, mean and three sigma of fixed-seed mismatch, 3sigma of 8 samples | mV | -0.4998 to 3.112 |  |  | at most 5 | OTA and bias extracted, other blocks schematic |
+| wake_battery_step | release of power-down to ready, outputs within 5 mV of rest, after the battery rose by 10 mV since the last refresh | ms | 9.242 | 9.242 | 9.242 | at most 10 | OTA and bias extracted, other blocks schematic |
+| wake_out2_high | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out2 at the high rail | ms | 9.242 | 9.242 | 9.242 | at most 10 | OTA and bias extracted, other blocks schematic |
+| wake_out1_low | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out1 at the low rail | ms | 9.242 | 9.242 | 9.242 | at most 10 | OTA and bias extracted, other blocks schematic |
+| wake_out1_high | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out1 at the high rail | ms | 9.242 | 9.242 | 9.242 | at most 10 | OTA and bias extracted, other blocks schematic |
+| refresh_quiet | detects raised across refreshes while active at code 0: two seconds of silent electrode, a refresh forced under interference, a refresh after detect falls |  | 0 | 0 | 0 | at most 0 | OTA and bias extracted, other blocks schematic |
+| refresh_rest | out2 distance from VREST at the end of the blind window of each refresh while active | mV | 1.091 | 0.7156 | 1.42 | at most 5 | OTA and bias extracted, other blocks schematic |
+| refresh_cases | refresh bench cases that did not happen as planned: the forced refresh at 2 s with detect high, and the refresh after detect falls |  | 0 | 0 | 0 | at most 0 | OTA and bias extracted, other blocks schematic |
+| rest_step | largest VREST step while the amplifier is live, through a 1 ms high-pass, silent electrode, from 20 ms after each refresh | uV | 0.03378 | 0.02312 | 0.05344 | at most 80 | OTA and bias extracted, other blocks schematic |
+| ota: phase_margin | OTA phase margin at a closed-loop gain of 20 into 50 pF, extracted | deg | 60.75 | 62.62 | 58.67 | at least 50 | extracted layout |
+
+<!-- end of results table -->
+
+## Sequencer
+
+The sequencer (rtl/sequencer.sv) has 64 flip-flops. Through the stock OpenROAD flow on sky130hd (flow/run.sh) it is
+routed with no violation in the router, KLayout or Magic, and timed at the slow (ss, 100 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V) Liberty corners with derates of 0.95 and 1.05. The flow's own LVS step is not run, because its KLayout
+deck stops on a resistor without a value in the cells' CDL.
 
 ## Curves
 
 ![Channel gain](img/gain.png)
 
-The gain from the electrode to out2 with both OTAs in the external network, at tt (noise bench).
+The gain from the electrode to out2 with both OTAs in the external network at tt, from .ac of the transistors (noise
+bench) and from the model.
 
 ![Channel bench](img/channel.png)
 
 The channel bench at tt: a 5 mV battery step and a 1.0 mV triangle at code 0, a power-down, then two 1.0 mV and two
 6.4 mV triangles at code 15. The refresh under hold about 70 ms after the first 6.4 mV detect shows as a pulse of VTH
-and VREST. Both curves are drawn by `make plots` (scripts/plots.py) from runs at tt of the benches, with the circuit files of commit 3292fe2.
+and VREST.
+
+Every curve is drawn by `make plots` (scripts/plots.py) on commit 15d159f; the wake-up curve was redrawn from that run's waveforms by scripts/plots.py of commit 11ea164, which plots each output against VREST.
 
 ![OTA layout](img/ota_layout.png)
 
 The OTA core, 91 by 72 um (6505 um2), drawn by layout/ota.py: the input pair in ABBA with dummies in its own n-well on
 the tail (middle), Cc at its right, the first-stage load stacks in common centroid (bottom left), the class AB
 mirrors (top and bottom right) and the zero resistor along the bottom edge. The bias block (824 um2) is drawn by
-layout/bias.py. Both pass DRC in KLayout and Magic and match their schematics in netgen (same run).
+layout/bias.py. Both pass DRC in KLayout and Magic and match their schematics in netgen (CI on commit 11ea164).
 
 ## Limitations
 
-The open list, signoff/pending, holds the rows and parts not built yet: the model of errors and noise with its
-agreement run, the sequencer through OpenROAD, and two planted faults. The reset switches, DAC, comparator and level
-shifters are not drawn.
+The reset switches, DAC, comparator and level shifters are not drawn, so their wires are estimated. ngspice has no
+periodic noise analysis, so the noise is an estimate from .noise with the channel active and its switches open.

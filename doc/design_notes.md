@@ -185,8 +185,8 @@ mismatch draws.
   bench now stops when the sequencer is not built and treats that warning in any log as a failure.
 - **The staircase's figure is quantised.** The staircase rises in steps of 2.5% of the model's threshold, and the
   transistors' threshold is taken midway between the last step missed and the first detected, so the figure is
-  known to 1.25%. Every corner detected from the step at 1.025 on (agreement bench, and `make plots` at codes 7 and 15
-  at tt), which reads as 1.25%.
+  known to 1.25%. At code 0 every corner detected from the step at 1.025 on (agreement bench), and at tt code 7
+  did so from 1.025 and code 15 from 1.0 (`make plots`); each reads as an error of 1.25%.
 
 At tt the model's own decks give an electrode-referred noise of
 8.77 uVrms (noise bench 8.65), and the threshold error is worst at code 12 (ratio 0.107), where the gain of 669
@@ -208,6 +208,22 @@ CDL.
   40ceb53).
 - The asynchronous inputs (pd, c and cmp) have no hold or removal check, since each reaches only a synchroniser's
   first stage, and every other register holds its reset value until release_sync has settled.
+
+## Planted faults
+
+| fault | slip | caught by |
+|---|---|---|
+| fault_circuit | the recharge resistor of island 1 left out of the reset block | follower_pm |
+| fault_circuit_model | one unit of the threshold array's 8-unit group on the rest plate | model_threshold |
+| fault_logic | hold opened one cycle before recharge at the end of the wake-up table | logic_bench |
+| fault_layout | the layout script's via loop stops one pull-up unit short, leaving it unconnected | lvs (ota.toml) |
+
+- **The logic fault was first not caught.** The testbench ended with $fatal on any failure, so under the fault the
+  rtl bench's command exited with an error and printed no figure, which sign-off counts as a crash, not a catch (CI
+  on commit 6a9cee5). Fix: the testbench ends normally after printing its counts, the bench runs `make rtl-bench`,
+  and `make rtl-test` fails on a nonzero count for use by hand. Under the fault the bench prints failures = 100.
+- With the unit on the rest plate the model's ratio was 1.25 at tt without mismatch, worst at code 7 (`sim model tt`
+  on a patched copy).
 
 ## Crossings
 
@@ -244,10 +260,10 @@ the same deck, started on its own.
 
 ## CI
 
-The CI command (`make test`: `signoff run` of signoff/swellsense.toml and signoff/ota.toml, then the open list) was
-run by .ci/run on a clean clone of commit 0f57240 with ../shared beside it. It took 16 min 27 s of wall time on 8
-cores (2026-12-23, 06:29 to 06:45 UTC), with single model runs sharing the machine in its last minutes. swellsense
-ended SIGNOFF OPEN with only the rows on the open list failing (the model, agreement and flow rows), and ota ended
-SIGNOFF PASS. The spec check of swellsense took 972 s. The longest deck was the refresh bench, 409 s of ngspice
-analysis at ss_cold. Each configuration's planted fault was caught: fault_circuit by follower_pm, fault_layout by
-lvs. Its table is the one in the README, with the same figures as an earlier run of the same files.
+The CI command (`make test`: the model's unit tests, `signoff run` of signoff/swellsense.toml and signoff/ota.toml,
+then the open list) was run by .ci/run on a clean clone of commit 11ea164 with ../shared beside it. It took 27 min
+24 s of wall time on 8 cores (2026-12-23, 07:41 to 08:08 UTC) and ended SIGNOFF PASS for both configurations, with
+nothing on the open list. The spec check of swellsense took 1012 s and its four planted faults 618 s. The longest
+deck was the refresh bench, 291 s of ngspice analysis at tt, and each agreement staircase took about 220 s. Its
+table is the one in the README. The revision 2 files alone had given the same figures for every row they share, in
+16 min 27 s on commit 0f57240 (06:29 to 06:45 UTC).
