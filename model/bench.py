@@ -25,10 +25,12 @@ NETWORK = ROOT / "benches" / "network.inc"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CODE_NAMES = [str(code) for code in channel.CODES]
 
-# Staircase of standard triangles around the model's code-0 threshold.
+# Staircase of standard triangles around the model's threshold for one code, each detect window ending 5 ms before
+# the next triangle.
 STAIRCASE = [0.85 + 0.025 * step for step in range(13)]
 STAIRCASE_START = 40e-3
 STAIRCASE_SPACING = 100e-3
+STAIRCASE_WINDOW = 95e-3
 
 
 def environment(name):
@@ -150,6 +152,17 @@ def plain(params):
     return out
 
 
+def from_plain(params):
+    """The parameters back from their JSON form, as the model takes them."""
+    out = dict(params)
+    for name, value in params.items():
+        if name.endswith("_gain"):
+            out[name] = (np.array(value["frequency"]), np.array(value["real"]) + 1j * np.array(value["imag"]))
+        elif name == "ota_noise":
+            out[name] = np.array(value)
+    return out
+
+
 def record(folder, name, data):
     (folder / name).write_text(json.dumps(data, indent=1) + "\n")
 
@@ -169,7 +182,7 @@ def model_figures(folder):
         "ideal_uv": [channel.ideal_threshold(code, vdd) * 1e6 for code in channel.CODES],
         "triangle_uv": [value * 1e6 for value in triangles],
     })
-    return net, params, result, triangles
+    return result, triangles
 
 
 def staircase_source(predicted):
@@ -183,6 +196,16 @@ def staircase_source(predicted):
     return "\n".join(source)
 
 
+def staircase_measures():
+    """The transient, to the end of the last detect window, and the highest detect in each triangle's window."""
+    end = STAIRCASE_START + (len(STAIRCASE) - 1) * STAIRCASE_SPACING + STAIRCASE_WINDOW
+    lines = [f".tran 20u {end + 5e-3:.6g} 0 20u uic"]
+    for index in range(len(STAIRCASE)):
+        start = STAIRCASE_START + index * STAIRCASE_SPACING
+        lines.append(f".meas tran seen{index} max v(detect) from={start:.6g} to={start + STAIRCASE_WINDOW:.6g}")
+    return "\n".join(lines)
+
+
 def detections(output, count):
     names = [f"seen{index}" for index in range(count)]
     figures = channel.read_figures(output, names)
@@ -190,7 +213,7 @@ def detections(output, count):
 
 
 def agreement(folder, code):
-    _, _, _, triangles = model_figures(folder)
+    _, triangles = model_figures(folder)
     predicted = triangles[code]
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
@@ -225,7 +248,8 @@ def compose_staircase(header, netlist, predicted, code):
         raise SystemExit("the sequencer is not built: run make rtl")
     codes = "\n".join(f"vc{bit} c{bit} 0 {{{(code >> bit) & 1}*vddl}}" for bit in range(4))
     return compose(DECKS / "staircase.sp", header, netlist, 4,
-                   fill=[("* CODE SOURCES", codes), ("* STAIRCASE SOURCE", staircase_source(predicted))])
+                   fill=[("* CODE SOURCES", codes), ("* STAIRCASE SOURCE", staircase_source(predicted)),
+                         ("* DETECTION MEASURES", staircase_measures())])
 
 
 def main():
@@ -236,7 +260,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         if sys.argv[1] == "model":
-            _, _, result, _ = model_figures(folder)
+            result, _ = model_figures(folder)
             for name, value in result.items():
                 print(f"{name} = {value:.6g}")
         else:

@@ -76,19 +76,25 @@ def read_figures(text, names):
     return found
 
 
-def read_spectrum(text):
-    """Two columns, frequency and density, at rising frequencies."""
+def read_columns(text, count, what):
+    """Rows of numbers, count to a line, from a file that wrdata wrote. Blank lines are skipped."""
     rows = []
     for line in text.splitlines():
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != 2:
-            raise BenchOutputError(f"spectrum line not understood: {line!r}")
+        if len(fields) != count:
+            raise BenchOutputError(f"{what} line not understood: {line!r}")
         try:
-            rows.append((float(fields[0]), float(fields[1])))
+            rows.append(tuple(float(field) for field in fields))
         except ValueError:
-            raise BenchOutputError(f"spectrum line not understood: {line!r}") from None
+            raise BenchOutputError(f"{what} line not understood: {line!r}") from None
+    return rows
+
+
+def read_spectrum(text):
+    """Two columns, frequency and density, at rising frequencies."""
+    rows = read_columns(text, 2, "spectrum")
     if len(rows) < 10:
         raise BenchOutputError("spectrum has fewer than 10 points")
     spectrum = np.array(rows)
@@ -108,18 +114,9 @@ def check_range(name, value, low, high):
 def read_gain_table(text):
     """An OTA's open-loop gain as wrdata writes it: frequency, real part, frequency, imaginary part."""
     rows = []
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 4:
-            raise BenchOutputError(f"gain table line not understood: {line!r}")
-        try:
-            frequency, real, again, imaginary = (float(field) for field in fields)
-        except ValueError:
-            raise BenchOutputError(f"gain table line not understood: {line!r}") from None
+    for frequency, real, again, imaginary in read_columns(text, 4, "gain table"):
         if again != frequency:
-            raise BenchOutputError(f"gain table columns disagree: {line!r}")
+            raise BenchOutputError(f"gain table columns disagree at {frequency:g} Hz")
         rows.append((frequency, complex(real, imaginary)))
     if len(rows) < 50:
         raise BenchOutputError("gain table has fewer than 50 points")
@@ -169,10 +166,14 @@ def stage1_input(net, frequency):
     return divider, source * shunt / (source + shunt) + net["r1b"]
 
 
+def loop_factor(feedback, input_impedance, open_loop):
+    """A beta / (1 + A beta), with beta = Zi/(Zi + Zf)."""
+    return 1 / (1 + (1 + feedback / input_impedance) / open_loop)
+
+
 def inverting_stage(feedback, input_impedance, open_loop):
-    """-Zf/Zi, reduced by the loop gain A beta with beta = Zi/(Zi + Zf)."""
-    ideal = -feedback / input_impedance
-    return ideal / (1 + (1 - ideal) / open_loop)
+    """-Zf/Zi, reduced by the loop gain."""
+    return -feedback / input_impedance * loop_factor(feedback, input_impedance, open_loop)
 
 
 def stage_gains(net, ota1, ota2, frequency):
@@ -270,16 +271,14 @@ def input_noise_density(net, ota1, ota2, ota_noise, temp_c, frequency):
     """
     frequency = np.asarray(frequency, dtype=float)
     divider, input1 = stage1_input(net, frequency)
-    open1 = ota1(frequency)
-    open2 = ota2(frequency)
-    gain1 = inverting_stage(net["r2"], input1, open1)
     input2 = impedance_capacitor(net["c3"], frequency) + net["r3"]
-    gain2 = inverting_stage(net["r4"], input2, open2)
+    loop1 = loop_factor(net["r2"], input1, ota1(frequency))
+    loop2 = loop_factor(net["r4"], input2, ota2(frequency))
+    gain1 = -net["r2"] / input1 * loop1
+    gain2 = -net["r4"] / input2 * loop2
     total = divider * gain1 * gain2
     en = np.exp(np.interp(np.log(frequency), np.log(ota_noise[:, 0]), np.log(ota_noise[:, 1])))
 
-    loop1 = 1 / (1 + (1 - (-net["r2"] / input1)) / open1)
-    loop2 = 1 / (1 + (1 - (-net["r4"] / input2)) / open2)
     at_out2 = (
         (thermal_density(net["rel"] + net["r1a"], temp_c) * np.abs(divider * gain1 * gain2) ** 2)
         + thermal_density(net["r1b"], temp_c) * np.abs(gain1 * gain2) ** 2
@@ -305,8 +304,8 @@ def evaluate(net, params, vdd, temp_c):
     """Every figure of the model from the network and the block parameters."""
     ota1 = tabulated_gain(params["ota1_gain"])
     ota2 = tabulated_gain(params["ota2_gain"])
-    gain_120 = float(np.abs(channel_gain(net, ota1, ota2, BAND_CENTRE_HZ)))
     stage1, stage2 = stage_gains(net, ota1, ota2, BAND_CENTRE_HZ)
+    gain_120 = float(abs(stage1 * stage2))
     low, high, peak_hz, peak_gain = band_edges(net, ota1, ota2)
     thresholds = input_thresholds(params, gain_120)
     ratio, worst_code, worst_when = worst_error(thresholds, vdd)

@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel  # noqa: E402
+from bench import from_plain  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -26,16 +27,12 @@ def run_model(corner):
     return json.loads(path.read_text())
 
 
-def gain_table(data):
-    return np.array(data["frequency"]), np.array(data["real"]) + 1j * np.array(data["imag"])
-
-
 def noise_density(record):
     net = channel.read_network((ROOT / "benches" / "network.inc").read_text())
-    params = record["params"]
-    ota1 = channel.tabulated_gain(gain_table(params["ota1_gain"]))
-    ota2 = channel.tabulated_gain(gain_table(params["ota2_gain"]))
-    spectrum = np.array(params["ota_noise"])
+    params = from_plain(record["params"])
+    ota1 = channel.tabulated_gain(params["ota1_gain"])
+    ota2 = channel.tabulated_gain(params["ota2_gain"])
+    spectrum = params["ota_noise"]
     density = channel.input_noise_density(net, ota1, ota2, spectrum, record["temp"], np.array(NOISE_POINTS, float))
     return np.sqrt(density) * 1e9
 

@@ -26,6 +26,7 @@ LONG = "long/swellsense_long.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 sys.path.insert(0, str(ROOT / "model"))
 import channel as model  # noqa: E402
+from bench import from_plain  # noqa: E402
 
 
 def assembled(bench):
@@ -57,12 +58,10 @@ def load(path):
 
 def model_gain(record, frequency):
     net = model.read_network((ROOT / "benches" / "network.inc").read_text())
-    otas = []
-    for name in ("ota1_gain", "ota2_gain"):
-        table = record["params"][name]
-        gain = np.array(table["real"]) + 1j * np.array(table["imag"])
-        otas.append(model.tabulated_gain((np.array(table["frequency"]), gain)))
-    return np.abs(model.channel_gain(net, otas[0], otas[1], frequency))
+    params = from_plain(record["params"])
+    ota1 = model.tabulated_gain(params["ota1_gain"])
+    ota2 = model.tabulated_gain(params["ota2_gain"])
+    return np.abs(model.channel_gain(net, ota1, ota2, frequency))
 
 
 def rerun(out, bench, edit):
