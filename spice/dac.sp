@@ -1,66 +1,112 @@
-.subckt dac vbat vss vrest vth rst_b tie tie_b set_b t4_b t3_b t2_b t1_b t0_b
+.subckt dac vbat vss vrest1 vrest2 vth rst_b tie tie_b set_b t4_b t3_b t2_b t1_b t0_b
 
 * TOP-PLATE SWITCHES
-* Minimum drains on both top plates, since their junction leakage droops the held levels.
-xrst vth rst_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; minimum drain on vth; L=2 cuts its off current to a few fA at ff and 70 C
-xtien vrest tie vth vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; minimum drain on vrest, passes the quarter-rail level
-xtiep vrest tie_b vth vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum drain on vrest, passes vbat during the reset
+* Minimum drains on every plate, since their junction leakage droops the held levels.
+* vrest1 has no tie NMOS to take back a PMOS drain's off current, so its reset switch is a stack of two.
+xrst1 vrest1 rst_b reset1 vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; minimum drain on vrest1
+xrst1s reset1 rst_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; stacked, cuts the off current to about a third of one L=2 device
+xrst vth rst_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42        ; minimum drain on vth, L=2 for a few fA off at ff and 70 C; vrest2 is reset through the tie
+xtien vrest2 tie vth vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; minimum drain on vrest2, passes the quarter-rail level
+xtiep vrest2 tie_b vth vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; minimum drain on vrest2, passes vbat during the reset
 
 * LEAKAGE BALANCE
-* The tie's NMOS drain leaks about 16 fA out of each plate at ff and 70 C, twenty times what a PMOS drain of the
-* same size returns from the n-well at VBAT. Each of these PMOS has every terminal on its plate, so it adds only a
-* p+ junction to the n-well, sized to return what the plate loses. At 27 C every junction here leaks under 0.1 fA.
-xbalr vrest vrest vrest vbat sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; returns the tie's loss on vrest
-xbalt vth vth vth vbat sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58       ; on vth, where rst's PMOS already returns part
+* The tie's NMOS drain leaks about 16 fA out of vrest2 and vth at ff and 70 C, twenty times what a PMOS drain of
+* the same size returns from the n-well at VBAT. Each of these PMOS has every terminal on its plate, so it adds
+* only a p+ junction to the n-well, sized to return what the plate loses. vrest1 has no NMOS drain and needs none.
+xbalr vrest2 vrest2 vrest2 vbat sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; returns the tie's loss on vrest2
+xbalt vth vth vth vbat sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58          ; on vth, where rst's PMOS already returns part
 
 * BOTTOM-PLATE DRIVERS
-xpset set set_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; charges 24 pF in about 1 us; alike for every group
-xnset set set_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; pulls the plates to vss
-xpt0 t0 t0_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; charges 24 pF in about 1 us; alike for every group
+xpset1 set1 set_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; charges 25 pF in about 1 us; alike for every group
+xnset1 set1 set_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; pulls the plates to vss
+xpset2 set2 set_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; charges 25 pF in about 1 us; alike for every group
+xnset2 set2 set_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; pulls the plates to vss
+xpt0 t0 t0_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; charges 25 pF in about 1 us; alike for every group
 xnt0 t0 t0_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; pulls the plates to vss
-xpt1 t1 t1_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; charges 24 pF in about 1 us; alike for every group
+xpt1 t1 t1_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; charges 25 pF in about 1 us; alike for every group
 xnt1 t1 t1_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; pulls the plates to vss
-xpt2 t2 t2_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; charges 24 pF in about 1 us; alike for every group
+xpt2 t2 t2_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; charges 25 pF in about 1 us; alike for every group
 xnt2 t2 t2_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; pulls the plates to vss
-xpt3 t3 t3_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; charges 24 pF in about 1 us; alike for every group
+xpt3 t3 t3_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; charges 25 pF in about 1 us; alike for every group
 xnt3 t3 t3_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; pulls the plates to vss
-xpt4 t4 t4_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; charges 24 pF in about 1 us; alike for every group
+xpt4 t4 t4_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; charges 25 pF in about 1 us; alike for every group
 xnt4 t4 t4_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; pulls the plates to vss
 
-* REST ARRAY
-* 32 units of 1 pF on vrest: 8 always on vss, 24 switched by set.
-xr0 vrest vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr1 vrest vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr2 vrest vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr3 vrest vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr4 vrest vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr5 vrest vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr6 vrest vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr7 vrest vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr8 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr9 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr10 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr11 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr12 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr13 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr14 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr15 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr16 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr17 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr18 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr19 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr20 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr21 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr22 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr23 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr24 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr25 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr26 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr27 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr28 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr29 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr30 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xr31 vrest set sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
+* REST ARRAY OF OTA 1
+* 32 pF on vrest1: 6.75 units always on vss, 25.25 switched by set. OTA 1's input pair adds about 1.8 pF that the
+* refresh charges to VBAT, which lifts the plate by about 0.04 VBAT over an 8 and 24 pattern; the pattern takes
+* that back, so the plate lands within 0.005 VBAT of VBAT/4 at every corner (rest_level bench). One unit is
+* split into 0.75 and 0.25 pF for the fraction.
+xa0 vrest1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
+xa1 vrest1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
+xa2 vrest1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
+xa3 vrest1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
+xa4 vrest1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
+xa5 vrest1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
+xa6 vrest1 vss sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 ; trim unit, held part
+xa7 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1 ; trim unit, switched part
+xa8 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa9 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa10 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa11 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa12 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa13 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa14 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa15 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa16 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa17 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa18 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa19 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa20 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa21 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa22 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa23 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa24 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa25 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa26 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa27 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa28 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa29 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa30 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa31 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xa32 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+
+* REST ARRAY OF OTA 2
+* 32 pF on vrest2: 6.5 units always on vss, 25.5 switched by set. During the refresh vrest2 is tied to vth, so OTA 2's
+* pair and the comparator's gates share 64 pF and lift it less than OTA 1 lifts vrest1. One unit is split in halves.
+xb0 vrest2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
+xb1 vrest2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
+xb2 vrest2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
+xb3 vrest2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
+xb4 vrest2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
+xb5 vrest2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
+xb6 vrest2 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; trim unit, held part
+xb7 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; trim unit, switched part
+xb8 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb9 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb10 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb11 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb12 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb13 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb14 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb15 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb16 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb17 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb18 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb19 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb20 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb21 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb22 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb23 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb24 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb25 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb26 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb27 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb28 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb29 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb30 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb31 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+xb32 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
 
 * THRESHOLD ARRAY
 * 32 units of 1 pF on vth: one always on vss, then binary groups of 1, 2, 4, 8 and 16 units.

@@ -18,12 +18,14 @@ xlt0 vddl vbat vss t0 t0_h t0_hb ls_up
 xbias vbat vss iref bias_en_hb bias_en_h boost_h boost_hb vbp vbn bias
 
 * AMPLIFIER
-xota1 vbat vss vrest in1 out1 vbp vbn bias_en_hb ota
-xota2 vbat vss vrest in2 out2 vbp vbn bias_en_hb ota
-xreset vss in1 out1 rc1 in2 out2 rc3 hold_h recharge_h reset
+* Each OTA rests on a plate of its own, so a railed stage kicks only its own rest and its own loop pulls it back.
+xota1 vbat vss vrest1 in1 out1 vbp vbn bias_en_hb ota
+xota2 vbat vss vrest2 in2 out2 vbp vbn bias_en_hb ota
+xclamp vbat vss in2 out2 vbp vbn bias_en_hb clamp
+xreset vss in1 out1 rc1 in2 out2 rc3 hold_h recharge_h boost_h reset
 
 * THRESHOLD
-xdac vbat vss vrest vth rst_hb tie_h tie_hb set_hb t4_hb t3_hb t2_hb t1_hb t0_hb dac
+xdac vbat vss vrest1 vrest2 vth rst_hb tie_h tie_hb set_hb t4_hb t3_hb t2_hb t1_hb t0_hb dac
 xcmp vbat vss out2 vth cmp vbp vbn bias_en_hb bias_en_h comparator
 xldown vddl vss cmp cmp_b ls_down
 

@@ -1,5 +1,6 @@
 * Estimated wire loads of the top level, for schematic runs only. Pin nets carry a pad's share.
-cw_vrest vrest vss 60f
+cw_vrest1 vrest1 vss 60f
+cw_vrest2 vrest2 vss 60f
 cw_vth vth vss 40f
 cw_in1 in1 vss 200f
 cw_out1 out1 vss 200f
