@@ -52,7 +52,7 @@ bedge edge 0 v='(v(detect) > vddl/2) && (v(late) < vddl/2) ? 1 : 0'
 + + detects_small15 + abs(detects_large15a - 1) + abs(detects_large15b - 1)'
 .meas tran out2_rest find v(out2) at=65m
 .meas tran vth_code15 find v(xchan.vth) at=175m
-.meas tran vrest_end find v(xchan.vrest) at=545m
+.meas tran vrest2_end find v(xchan.vrest2) at=545m
 
-.save v(ready) v(detect) v(edge) v(out2) v(xchan.vth) v(xchan.vrest)
+.save v(ready) v(detect) v(edge) v(out2) v(xchan.vth) v(xchan.vrest2)
 .end

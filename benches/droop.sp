@@ -1,4 +1,4 @@
-swellsense rest and threshold droop over one second, DAC with its drivers
+swellsense rest plates and threshold droop over one second, DAC with its drivers
 .param vdd=2.8 vddl=1.8
 
 * gmin is lowered again for this deck alone. At the project's 1e-15 S each junction on a plate carries 2 fA at
@@ -29,21 +29,24 @@ xlt1 vddl vbat 0 low t1_h t1_hb ls_up
 xlt0 vddl vbat 0 t0 t0_h t0_hb ls_up
 
 * DAC AND ITS LOADS
-* Nothing else has a junction on either plate: the hold islands are not tied to VREST.
-xdac vbat 0 vrest vth rst_hb tie_h tie_hb set_hb t4_hb t3_hb t2_hb t1_hb t0_hb dac
-* Wire and gate loads: the OTA inputs on vrest and the comparator input on vth draw no gate current in these models.
-cvrest vrest 0 60f
+* Nothing else has a junction on any plate: the hold islands are not tied to the rest plates.
+xdac vbat 0 vrest1 vrest2 vth rst_hb tie_h tie_hb set_hb t4_hb t3_hb t2_hb t1_hb t0_hb dac
+* Wire and gate loads: the OTA inputs and the comparator input draw no gate current in these models.
+cvrest1 vrest1 0 60f
+cvrest2 vrest2 0 60f
 cvth vth 0 100f
-.ic v(vrest)={vdd/4} v(vth)={vdd/4}
+.ic v(vrest1)={vdd/4} v(vrest2)={vdd/4} v(vth)={vdd/4}
 
 .tran 10u 1.0005 0 5m
-.save v(vrest) v(vth)
-.meas tran vrest_start find v(vrest) at=0.5m
+.save v(vrest1) v(vrest2) v(vth)
+.meas tran vrest1_start find v(vrest1) at=0.5m
+.meas tran vrest2_start find v(vrest2) at=0.5m
 .meas tran vth_start find v(vth) at=0.5m
-.meas tran vrest_stop find v(vrest) at=1.0005
+.meas tran vrest1_stop find v(vrest1) at=1.0005
+.meas tran vrest2_stop find v(vrest2) at=1.0005
 .meas tran vth_stop find v(vth) at=1.0005
-.meas tran rest_ratio param='vrest_start/vdd'
-.meas tran step_gain param='(vth_start - vrest_start)/(vdd/32)'
-.meas tran vrest_droop_uv param='(vrest_stop - vrest_start)*1e6'
-.meas tran vth_droop_uv param='((vth_stop - vrest_stop) - (vth_start - vrest_start))*1e6'
+.meas tran step_gain param='(vth_start - vrest2_start)/(vdd/32)'
+.meas tran vrest1_droop_uv param='(vrest1_stop - vrest1_start)*1e6'
+.meas tran vrest2_droop_uv param='(vrest2_stop - vrest2_start)*1e6'
+.meas tran vth_droop_uv param='((vth_stop - vrest2_stop) - (vth_start - vrest2_start))*1e6'
 .end

@@ -24,7 +24,7 @@ clate late 0 1n
 bedge edge 0 v='(v(detect) > vddl/2) && (v(late) < vddl/2) ? 1 : 0'
 
 .tran 20u {tend} 0 20u uic
-.save v(ready) v(detect) v(edge) v(out1) v(out2) v(rc1) v(rc3) v(hold) v(xchan.vrest) v(xchan.vth)
+.save v(ready) v(detect) v(edge) v(out1) v(out2) v(rc1) v(rc3) v(hold) v(xchan.vrest1) v(xchan.vrest2) v(xchan.vth)
 
 * SETTLING
 * The settling time is the last edge of detect, up or down. The run goes on for at least a second after it, which
@@ -38,5 +38,6 @@ bedge edge 0 v='(v(detect) > vddl/2) && (v(late) < vddl/2) ? 1 : 0'
 .meas tran t_ready when v(ready)={vddl/2} rise=1
 .meas tran ready_ms param='t_ready*1e3'
 .meas tran rc1_end find v(rc1) at={tend}
-.meas tran vrest_end find v(xchan.vrest) at={tend}
+.meas tran vrest1_end find v(xchan.vrest1) at={tend}
+.meas tran vrest2_end find v(xchan.vrest2) at={tend}
 .end

@@ -1,4 +1,4 @@
-OTA 1 loop gain as a follower on island 1, boosted and at normal bias
+OTA 1 and OTA 2 loop gains as followers on their islands, boosted and at normal bias
 .param vdd=2.8
 .param boosted=1
 
@@ -25,28 +25,31 @@ r2 out1 in1 12.9meg
 xota1 vbat 0 rest inm1 out1 vbp vbn pd ota
 
 * ISLAND 2
-* C3 goes to the real island 2, held by OTA 2 as a follower, so the load on out1 is that of a wake-up.
+* C3 goes to the real island 2, held by OTA 2 as a follower, so the load on out1 is that of a wake-up, and OTA 2
+* drives C3 back onto out1 through the path of rc3.
 c3 out1 rc3 1.14n
 r3 rc3 in2 2meg
 r4 out2 in2 46.5meg
 cload out2 0 50p
-xota2 vbat 0 rest in2 out2 vbp vbn pd ota
+xota2 vbat 0 rest inm2 out2 vbp vbn pd ota
 
 * RESET
 vhold hold 0 {vdd}
 vrecharge recharge 0 {vdd}
-xreset 0 in1 out1 rc1 in2 out2 rc3 hold recharge reset
+xreset 0 in1 out1 rc1 in2 out2 rc3 hold recharge boost reset
 
-* LOOP BREAK
-* Voltage and current injection at the inverting input of OTA 1 (Middlebrook). The hold switch, R1b and R2 are
-* on the network side of the break.
+* LOOP BREAKS
+* Voltage and current injection at the inverting input of each OTA (Middlebrook), one loop at a time while the
+* other stays closed. The hold switch and the input resistors are on the network side of each break.
 vinj inm1 in1 dc 0 ac 1
 iinj 0 inm1 dc 0 ac 0
+vinj2 inm2 in2 dc 0 ac 0
+iinj2 0 inm2 dc 0 ac 0
 
 .control
-save v(in1) v(inm1) i(vinj)
+save v(in1) v(inm1) i(vinj) v(in2) v(inm2) i(vinj2)
 
-* BOOSTED
+* ISLAND 1, BOOSTED
 ac dec 40 0.01 10meg
 let tv = -v(in1)/v(inm1)
 alter @vinj[acmag]=0
@@ -66,7 +69,27 @@ let pm_boost_deg = 180 + loop_phase
 echo "pm_boost_deg = $&pm_boost_deg"
 echo "pm_min_boost_deg = $&pm_min_boost_deg"
 
-* NORMAL BIAS
+* ISLAND 2, BOOSTED
+alter @iinj[acmag]=0
+alter @vinj2[acmag]=1
+ac dec 40 0.01 10meg
+let tv = -v(in2)/v(inm2)
+alter @vinj2[acmag]=0
+alter @iinj2[acmag]=1
+ac dec 40 0.01 10meg
+let ti = i(vinj2)/(1 - i(vinj2))
+let loop = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+let margin = 180 + loop_deg + 1e3*(loop_db lt 0)
+let pm2_min_boost_deg = vecmin(margin)
+meas ac ugf2_boost_hz when loop_db=0 fall=last
+meas ac loop_phase find loop_deg at=$&ugf2_boost_hz
+let pm2_boost_deg = 180 + loop_phase
+echo "pm2_boost_deg = $&pm2_boost_deg"
+echo "pm2_min_boost_deg = $&pm2_min_boost_deg"
+
+* ISLAND 1, NORMAL BIAS
 alterparam boosted=0
 reset
 alter @vinj[acmag]=1
@@ -77,7 +100,7 @@ alter @vinj[acmag]=0
 alter @iinj[acmag]=1
 ac dec 40 0.01 10meg
 let ti = i(vinj)/(1 - i(vinj))
-let loop = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let loop = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 let margin = 180 + loop_deg + 1e3*(loop_db lt 0)
@@ -87,6 +110,26 @@ meas ac loop_phase find loop_deg at=$&ugf_hz
 let pm_deg = 180 + loop_phase
 echo "pm_deg = $&pm_deg"
 echo "pm_min_deg = $&pm_min_deg"
+
+* ISLAND 2, NORMAL BIAS
+alter @iinj[acmag]=0
+alter @vinj2[acmag]=1
+ac dec 40 0.01 10meg
+let tv = -v(in2)/v(inm2)
+alter @vinj2[acmag]=0
+alter @iinj2[acmag]=1
+ac dec 40 0.01 10meg
+let ti = i(vinj2)/(1 - i(vinj2))
+let loop = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+let margin = 180 + loop_deg + 1e3*(loop_db lt 0)
+let pm2_min_deg = vecmin(margin)
+meas ac ugf2_hz when loop_db=0 fall=last
+meas ac loop_phase find loop_deg at=$&ugf2_hz
+let pm2_deg = 180 + loop_phase
+echo "pm2_deg = $&pm2_deg"
+echo "pm2_min_deg = $&pm2_min_deg"
 .endc
 
 .end

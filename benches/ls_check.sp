@@ -1,7 +1,6 @@
 level shifter delays and static currents
 .param vdd=2.8
 .param vddl=1.8
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES
 * Each block has its own source, so each static current is read alone.
@@ -55,6 +54,12 @@ meas tran i_vddl_low avg i(vup) from=10u to=19u
 meas tran i_vddl_high avg i(vup) from=50u to=59u
 meas tran i_down_low avg i(vdown) from=10u to=19u
 meas tran i_down_high avg i(vdown) from=50u to=59u
+meas tran out_low find v(out) at=19u
+meas tran out_high find v(out) at=59u
+meas tran outb_high find v(out_b) at=19u
+meas tran outb_low find v(out_b) at=59u
+meas tran cmp_high find v(cmp) at=19u
+meas tran cmp_low find v(cmp) at=59u
 
 * DELAYS AND CURRENTS
 let up_rise_ns = (t_out_rise - t_in_rise)*1e9
@@ -69,6 +74,21 @@ let up_vddl_low_pa = -i_vddl_low*1e12
 let up_vddl_high_pa = -i_vddl_high*1e12
 let down_vddl_low_pa = -i_down_low*1e12
 let down_vddl_high_pa = -i_down_high*1e12
+
+* WORST CASES
+compose up_delays values $&up_rise_ns $&up_fall_ns $&up_b_fall_ns $&up_b_rise_ns
+compose down_delays values $&down_fall_ns $&down_rise_ns
+let out_high_loss = v(vbat)[0] - out_high
+let outb_high_loss = v(vbat)[0] - outb_high
+let cmp_high_loss = v(vddl_down)[0] - cmp_high
+compose up_losses values $&out_low $&outb_low $&out_high_loss $&outb_high_loss
+compose down_losses values $&cmp_low $&cmp_high_loss
+compose up_vbat values $&up_vbat_low_pa $&up_vbat_high_pa
+let up_delay_ns = vecmax(up_delays)
+let down_delay_ns = vecmax(down_delays)
+let up_swing_loss_mv = vecmax(abs(up_losses))*1e3
+let down_swing_loss_mv = vecmax(abs(down_losses))*1e3
+let up_vbat_pa = vecmax(up_vbat)
 echo "up_rise_ns = $&up_rise_ns"
 echo "up_fall_ns = $&up_fall_ns"
 echo "up_b_fall_ns = $&up_b_fall_ns"
@@ -81,5 +101,10 @@ echo "down_fall_ns = $&down_fall_ns"
 echo "down_rise_ns = $&down_rise_ns"
 echo "down_vddl_low_pa = $&down_vddl_low_pa"
 echo "down_vddl_high_pa = $&down_vddl_high_pa"
+echo "up_delay_ns = $&up_delay_ns"
+echo "down_delay_ns = $&down_delay_ns"
+echo "up_swing_loss_mv = $&up_swing_loss_mv"
+echo "down_swing_loss_mv = $&down_swing_loss_mv"
+echo "up_vbat_pa = $&up_vbat_pa"
 .endc
 .end

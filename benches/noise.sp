@@ -30,6 +30,7 @@ r3 b in2 2meg
 r4 out2 in2 46.5meg
 cload out2 0 50p
 xota2 vbat 0 rest in2 out2 vbp vbn pd ota
+xclamp vbat 0 in2 out2 vbp vbn pd clamp
 
 .control
 * NOISE

@@ -23,7 +23,7 @@ bsrc source 0 v='(time > 1.95) && (time < 2.0125) ? 1m*sin(2*pi*400*(time - 1.95
 * The blind window of a refresh ends when ready would rise, 99 cycles (3.02 ms) after hold opens.
 csince since 0 1
 bsince 0 since i='v(hold) < vddl/2 ? 1 : -1e6*v(since)'
-bdev2 dev2 0 v='abs(v(out2) - v(xchan.vrest))'
+bdev2 dev2 0 v='abs(v(out2) - v(xchan.vrest2))'
 
 * DETECT EDGES
 * As in the channel bench: each rising edge of detect makes one pulse of 10 us * ln 2 on edge.
@@ -33,16 +33,19 @@ clate late 0 1n
 bedge edge 0 v='(v(detect) > vddl/2) && (v(late) < vddl/2) ? 1 : 0'
 
 * REST STEPS
-* A first-order high-pass of 1 ms on a copy of VREST shows a step at its full size, while a droop of 80 uV/s reads
-* 0.08 uV. It is read only while the amplifier is live, the last refresh is 20 ms past and the electrode is silent.
+* A first-order high-pass of 1 ms on a copy of each rest plate shows a step at its full size, while a droop of
+* 80 uV/s reads 0.08 uV. It is read only while the amplifier is live, the last refresh is 20 ms past and the electrode is silent.
 * hold on the logic side ends the window, since VREST moves on the very edge that starts a refresh.
-bvrest vrest_copy 0 v='v(xchan.vrest)'
-chp vrest_copy vrest_hp 1u
-rhp vrest_hp 0 1k
-blive live_step 0 v='(v(ready) > vddl/2) && (v(hold) < vddl/2) && (v(since) > 20m) && ((time < 1.95) || (time > 2.03)) ? abs(v(vrest_hp)) : 0'
+bvrest1 vrest1_copy 0 v='v(xchan.vrest1)'
+chp1 vrest1_copy vrest1_hp 1u
+rhp1 vrest1_hp 0 1k
+bvrest2 vrest2_copy 0 v='v(xchan.vrest2)'
+chp2 vrest2_copy vrest2_hp 1u
+rhp2 vrest2_hp 0 1k
+blive live_step 0 v='(v(ready) > vddl/2) && (v(hold) < vddl/2) && (v(since) > 20m) && ((time < 1.95) || (time > 2.03)) ? max(abs(v(vrest1_hp)), abs(v(vrest2_hp))) : 0'
 
 .tran 20u {tend} 0 20u uic
-.save v(detect) v(ready) v(hold) v(out2) v(xchan.vrest) v(xchan.vth) v(since) v(dev2) v(edge) v(live_step)
+.save v(detect) v(ready) v(hold) v(out2) v(xchan.vrest1) v(xchan.vrest2) v(xchan.vth) v(since) v(dev2) v(edge) v(live_step)
 
 * REFRESHES
 * hold closes for the first time after the wake-up at the forced refresh and for the second time after detect falls.
@@ -66,6 +69,6 @@ blive live_step 0 v='(v(ready) > vddl/2) && (v(hold) < vddl/2) && (v(since) > 20
 * REST STEPS WHILE LIVE
 .meas tran rest_step_max max v(live_step) from=10m to={tend}
 .meas tran rest_step_uv param='rest_step_max*1e6'
-.meas tran step_before find par('v(xchan.vth) - v(xchan.vrest)') at=1.9
-.meas tran step_end find par('v(xchan.vth) - v(xchan.vrest)') at={tend}
+.meas tran step_before find par('v(xchan.vth) - v(xchan.vrest2)') at=1.9
+.meas tran step_end find par('v(xchan.vth) - v(xchan.vrest2)') at={tend}
 .end

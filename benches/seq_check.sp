@@ -46,7 +46,20 @@ cdetect detect 0 5f ; about one level-shifter gate
 .meas tran detect_rise when v(detect)={vddl/2} rise=1
 .meas tran detect_fall when v(detect)={vddl/2} fall=1
 
+* THRESHOLD CODE
+* Read on the five t lines, a check of d_cosim's bit order.
+.meas tran t0_level find v(t0) at=12.5m
+.meas tran t1_level find v(t1) at=12.5m
+.meas tran t2_level find v(t2) at=12.5m
+.meas tran t3_level find v(t3) at=12.5m
+.meas tran t4_level find v(t4) at=12.5m
+.meas tran threshold_code param='(t0_level + 2*t1_level + 4*t2_level + 8*t3_level + 16*t4_level)/vddl'
+
 * CYCLES
 .meas tran step_after_boost_cycles param='(t1_rise - boost_fall)*32768'
+.meas tran tie_after_boost_cycles param='(tie_fall - boost_fall)*32768'
+.meas tran hold_after_recharge_cycles param='(hold_fall - recharge_fall)*32768'
 .meas tran settle_cycles param='(ready_rise - hold_fall)*32768'
+.meas tran detect_cycles param='(detect_rise - 10m)*32768'
+.meas tran detect_hold_cycles param='(detect_fall - 10.1m)*32768'
 .end

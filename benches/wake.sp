@@ -1,18 +1,24 @@
-swellsense wake-up after one second of activity, whole circuit on transistors
+swellsense wake-up after a period of activity, whole circuit on transistors
 .param vdd=2.8 vddl=1.8 tfirst=0.2m case=0
-.param tdown=1.01 trelease={tdown+0.1} tend={trelease+20m}
+.param tdown={case == 0 ? 1.01 : 40m} tblank={case == 0 ? 100m : 30m}
+.param trelease={tdown+tblank} tend={trelease+20m}
 
 * CASES
-* 0: a silent electrode. 1: the battery rises by 10 mV while active, so the wake-up refresh moves VREST.
+* 0: a silent electrode after one second of activity, so the plates droop between refreshes as they do in use.
+* 1: the battery rises by 10 mV while active, so the wake-up refresh moves both rest plates.
 * 2: a 5 mV triangle at the electrode puts out2 at the high rail when pd rises. 3 and 4: 50 mV triangles of
-* either sign put out1 at the low and the high rail when pd rises.
+* either sign put out1 at the low and the high rail when pd rises. 5: a silent electrode, for mismatch samples.
+* Cases 1 to 5 stay active for 40 ms and powered down for 30 ms. Their figures come from a step, a rail or an offset
+* that the refresh and the recharge see alike after 40 ms or a second; the droop over that second, and over 100 ms
+* of power-down, is case 0's, at every corner.
 .param battery_step={case == 1 ? 10m : 0}
 .param pulse={case == 2 ? 5m : case == 3 ? 50m : case == 4 ? -50m : 0}
 
 * STIMULUS
 * Power-down at the active steady state (steady.inc), a first wake-up at 0.2 ms on the channel's own recharge,
-* 1.01 s of activity at code 0, 100 ms of power-down from 1.01 s, and the wake-up under test at 1.11 s.
-vcell cell 0 pwl(0 {vdd} {0.3*tdown} {vdd} {0.3*tdown+50m} {vdd+battery_step})
+* activity at code 0 until tdown, a power-down of tblank, and the wake-up under test. The battery step is a ramp of
+* 10 ms that ends 18 ms before tdown, after the first ready.
+vcell cell 0 pwl(0 {vdd} {tdown-28m} {vdd} {tdown-18m} {vdd+battery_step})
 vvddl vddl 0 {vddl}
 vpd pd 0 pwl(0 0 1n {vddl} {tfirst} {vddl} {tfirst+1u} 0 {tdown} 0 {tdown+1u} {vddl} {trelease} {vddl} {trelease+1u} 0)
 vc0 c0 0 0
@@ -25,16 +31,16 @@ vsrc source 0 pwl(0 0 {tdown-2m} 0 {tdown} {pulse} {tdown+13m} 0)
 .include steady.inc
 
 * WAKE CONDITION
-* awake is 1 while ready is high and both OTA outputs lie within 5 mV of the rest level.
-bdev1 dev1 0 v='abs(v(out1) - v(xchan.vrest))'
-bdev2 dev2 0 v='abs(v(out2) - v(xchan.vrest))'
+* awake is 1 while ready is high and each OTA output lies within 5 mV of its own rest plate.
+bdev1 dev1 0 v='abs(v(out1) - v(xchan.vrest1))'
+bdev2 dev2 0 v='abs(v(out2) - v(xchan.vrest2))'
 bawake awake 0 v='(v(ready) > vddl/2) && (v(dev1) < 5m) && (v(dev2) < 5m) ? 1 : 0'
 bdevready devready 0 v='(time > trelease) && (v(ready) > vddl/2) ? max(v(dev1), v(dev2)) : 0'
 bearly early 0 v='(v(detect) > vddl/2) && (v(ready) < vddl/2) ? 1 : 0'
 bdrop drop 0 v='v(ready) < vddl/2 ? 1 : 0'
 
 .tran 20u {tend} 0 20u uic
-.save v(ready) v(detect) v(awake) v(early) v(drop) v(dev1) v(dev2) v(devready) v(xchan.vrest)
+.save v(ready) v(detect) v(awake) v(early) v(drop) v(dev1) v(dev2) v(devready) v(xchan.vrest1) v(xchan.vrest2)
 .meas tran t_awake when v(awake)=0.5 rise=last
 .meas tran awake_end find v(awake) at={tend}
 * A channel that is not awake at the end of the run reads 1000 ms.
@@ -47,6 +53,8 @@ bdrop drop 0 v='v(ready) < vddl/2 ? 1 : 0'
 .meas tran early_edges param='(early_s > 1n) + (drop_first > 1n) + (drop_second > 1n)'
 .meas tran dev1_ready find v(dev1) when v(ready)=0.9 rise=last
 .meas tran dev2_ready find v(dev2) when v(ready)=0.9 rise=last
-.meas tran rest_before find v(xchan.vrest) at={tdown-10m}
-.meas tran rest_after find v(xchan.vrest) at={tend}
+.meas tran rest1_before find v(xchan.vrest1) at={tdown-10m}
+.meas tran rest1_after find v(xchan.vrest1) at={tend}
+.meas tran rest2_before find v(xchan.vrest2) at={tdown-10m}
+.meas tran rest2_after find v(xchan.vrest2) at={tend}
 .end

@@ -26,8 +26,9 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CODE_NAMES = [str(code) for code in channel.CODES]
 
 # Staircase of standard triangles around the model's threshold for one code, each detect window ending 5 ms before
-# the next triangle.
-STAIRCASE = [0.85 + 0.025 * step for step in range(13)]
+# the next triangle. It spans the row's 10% either side; a threshold outside it reads as the next half step out.
+STAIRCASE = [0.9 + 0.025 * step for step in range(9)]
+STAIRCASE_STEP = 0.025
 STAIRCASE_START = 40e-3
 STAIRCASE_SPACING = 100e-3
 STAIRCASE_WINDOW = 95e-3
@@ -136,6 +137,18 @@ def block_parameters(folder, vdd):
     comparator = run_deck("comparator", compose(DECKS / "comparator.sp", header, netlist, 3), folder, 20)
     figures = channel.read_figures(comparator, [f"offset_{code}" for code in CODE_NAMES])
     params["offset"] = [channel.check_range(f"offset_{c}", figures[f"offset_{c}"], -0.05, 0.05) for c in CODE_NAMES]
+
+    # A table left by an earlier run must not stand in for this one.
+    table = folder / "clamp_iv.txt"
+    table.unlink(missing_ok=True)
+    clamp = run_deck("clamp", compose(DECKS / "clamp.sp", header, netlist, 5), folder, 10)
+    figures = channel.read_figures(clamp, ["out2_low", "out2_high"])
+    params["out2_low"] = channel.check_range("out2_low", figures["out2_low"], 0, vdd / 4)
+    params["out2_high"] = channel.check_range("out2_high", figures["out2_high"], vdd / 2, vdd)
+    if not table.exists():
+        raise channel.BenchOutputError("clamp: ngspice wrote no clamp_iv.txt")
+    params["clamp_iv"] = channel.read_clamp_table(table.read_text())
+    params["vrest2"] = vdd / 4  # level 8; the rest_level bench holds each plate within 0.016 VBAT of it
     return params
 
 
@@ -158,7 +171,7 @@ def from_plain(params):
     for name, value in params.items():
         if name.endswith("_gain"):
             out[name] = (np.array(value["frequency"]), np.array(value["real"]) + 1j * np.array(value["imag"]))
-        elif name == "ota_noise":
+        elif name in ("ota_noise", "clamp_iv"):
             out[name] = np.array(value)
     return out
 
@@ -174,11 +187,13 @@ def model_figures(folder):
     params = block_parameters(folder, vdd)
     result = channel.evaluate(net, params, vdd, temp)
     thresholds = result.pop("thresholds")
+    linear = result.pop("linear_thresholds")
     triangles = result.pop("triangle_thresholds")
     record(folder, "model.json", {
         "corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED"), "vdd": vdd, "temp": temp,
         "params": plain(params), "figures": result,
         "thresholds_uv": {f"{code} {when}": value * 1e6 for (code, when), value in thresholds.items()},
+        "linear_uv": {f"{code} {when}": value * 1e6 for (code, when), value in linear.items()},
         "ideal_uv": [channel.ideal_threshold(code, vdd) * 1e6 for code in channel.CODES],
         "triangle_uv": [value * 1e6 for value in triangles],
     })
@@ -223,11 +238,13 @@ def agreement(folder, code):
     seen = [value > vddl / 2 for value in detections(output, len(STAIRCASE))]
     amplitudes = [ratio * predicted for ratio in STAIRCASE]
     if not any(seen):
-        measured, note = None, "no step was detected: the transistors' threshold lies above 1.15 of the model's"
-        error = 15.0
+        measured = None
+        note = f"no step was detected: the transistors' threshold lies above {STAIRCASE[-1]:.3g} of the model's"
+        error = (STAIRCASE[-1] - 1 + STAIRCASE_STEP / 2) * 100
     elif seen[0]:
-        measured, note = None, "every step was detected: the transistors' threshold lies below 0.85 of the model's"
-        error = 15.0
+        measured = None
+        note = f"every step was detected: the transistors' threshold lies below {STAIRCASE[0]:.3g} of the model's"
+        error = (1 - STAIRCASE[0] + STAIRCASE_STEP / 2) * 100
     else:
         first = seen.index(True)
         measured = (amplitudes[first - 1] + amplitudes[first]) / 2

@@ -15,6 +15,11 @@ BAND_CENTRE_HZ = 120.0
 CODES = range(16)
 NETWORK_PARTS = ("rel", "c1", "r1a", "c5", "r1b", "r2", "c3", "r3", "r4", "cl")
 
+CLIP_CYCLES = 6
+CLIP_STEPS = 128
+CLAMP_TABLE_TOP = 0.4
+CLAMP_FLOOR = 1e-18
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -217,6 +222,151 @@ def triangle_peak(net, ota1, ota2, rise=2e-3, fall=13e-3, step=10e-6, span=2.0):
     return float(np.max(response))
 
 
+# CLIPPING IN STAGE 2
+
+def read_clamp_table(text):
+    """The clamp's current from in2 to out2 against out2, as wrdata writes a DC sweep: volts, amperes.
+
+    A swapped sign or sweep would read as a clamp that conducts at rest, so the current must flow from in2 to
+    out2 and be larger at VSS than at the top of the sweep.
+    """
+    rows = read_columns(text, 2, "clamp table")
+    if len(rows) < 20:
+        raise BenchOutputError("clamp table has fewer than 20 points")
+    table = np.array(rows)
+    out2, current = table[:, 0], table[:, 1]
+    if not np.all(np.isfinite(table)) or np.any(np.diff(out2) <= 0):
+        raise BenchOutputError("clamp table has a non-finite or unordered point")
+    if out2[0] > 1e-3 or out2[-1] < CLAMP_TABLE_TOP - 1e-3:
+        raise BenchOutputError(f"clamp table does not span 0 to {CLAMP_TABLE_TOP:g} V")
+    if np.any(current < -1e-12) or current[0] <= current[-1]:
+        raise BenchOutputError("clamp table: the current does not flow from in2 to out2, or does not rise toward VSS")
+    return table
+
+
+def tabulated_clamp(table):
+    """I(out2), log current linear in out2 between the table's points.
+
+    Below the table the current is held. Above it, the current keeps falling at the slope of the last interval,
+    as in weak inversion, so that it does not stay at the table's last value up to the rest.
+    """
+    out2 = table[:, 0]
+    log_current = np.log(np.maximum(table[:, 1], CLAMP_FLOOR))
+    slope = min(0.0, (log_current[-1] - log_current[-2]) / (out2[-1] - out2[-2]))
+
+    def clamp(at):
+        at = np.asarray(at, dtype=float)
+        above = log_current[-1] + slope * (at - out2[-1])
+        return np.exp(np.where(at > out2[-1], above, np.interp(at, out2, log_current)))
+
+    return clamp
+
+
+def no_clamp(at):
+    return np.zeros(np.shape(at))
+
+
+def stage2_tables(net, open_loop, clamp, rest, low, high, points=4001):
+    """Stage 2 as one state, v3 on C3, driven by w = out1 - v3, each voltage a deviation from its rest.
+
+    OTA 2 settles its loop in tens of microseconds, so at 120 Hz it is taken as static:
+        KCL at in2   (w - e)/R3 + (x - e)/R4 = I(rest + x)
+        OTA 2        x = -A e while low <= rest + x <= high, else x stays at that rail and e follows from KCL
+        C3           C3 dv3/dt = (w - e)/R3
+    with x and e the deviations of out2 and in2, and I the clamp's current from in2 to out2. In the loop KCL gives
+    w from x, so the tables run along x; beyond either rail, e and C3's current are linear in w.
+    Returns w, C3's current and x, at points of rising w for np.interp.
+    """
+    g3, g4 = 1 / net["r3"], 1 / net["r4"]
+    x = np.linspace(high - rest, low - rest, points)
+    current = clamp(rest + x)
+    e = -x / open_loop
+    w = e + ((e - x) * g4 + current) / g3
+    if np.any(np.diff(w) <= 0):
+        raise BenchOutputError("the clamp's current rises with out2, so stage 2 has no single solution")
+
+    # Beyond the rails
+    far = 100.0
+    w_rails = np.array([w[0] - far, w[-1] + far])
+    x_rails = x[[0, -1]]
+    e_rails = (g3 * w_rails + g4 * x_rails - current[[0, -1]]) / (g3 + g4)
+    w = np.concatenate(([w_rails[0]], w, [w_rails[1]]))
+    e = np.concatenate(([e_rails[0]], e, [e_rails[1]]))
+    x = np.concatenate(([x_rails[0]], x, [x_rails[1]]))
+    return w, (w - e) * g3, x
+
+
+def stage2_peaks(tables, net, amplitudes, cycles=CLIP_CYCLES, steps=CLIP_STEPS):
+    """Highest x over the last of the cycles, for out1 = a sin(wt) at 120 Hz and each amplitude a.
+
+    v3 starts at its linear steady state, -a w tau/(1 + (w tau)^2) with tau = R3 C3, and RK4 integrates
+    C3 dv3/dt = i3(out1 - v3) with i3 from the tables.
+    """
+    w_table, current_table, x_table = tables
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    omega = 2 * math.pi * BAND_CENTRE_HZ
+    interval = 1 / (BAND_CENTRE_HZ * steps)
+    wave = np.sin(omega * interval / 2 * np.arange(2 * steps + 1))
+
+    def slope(phase, v3):
+        return np.interp(amplitudes * wave[phase] - v3, w_table, current_table) / net["c3"]
+
+    tau = net["r3"] * net["c3"]
+    v3 = -amplitudes * omega * tau / (1 + (omega * tau) ** 2)
+    peak = np.full(amplitudes.shape, -np.inf)
+    for step in range(cycles * steps):
+        phase = 2 * (step % steps)
+        k1 = slope(phase, v3)
+        k2 = slope(phase + 1, v3 + interval / 2 * k1)
+        k3 = slope(phase + 1, v3 + interval / 2 * k2)
+        k4 = slope(phase + 2, v3 + interval * k3)
+        v3 = v3 + interval / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        if step >= (cycles - 1) * steps:
+            peak = np.maximum(peak, np.interp(amplitudes * wave[phase + 2] - v3, w_table, x_table))
+    return peak
+
+
+def stage2_model(net, params):
+    """Stage 2's equations at this corner: OTA 2's gain, the clamp and the rails from the block decks.
+
+    OTA 2's gain is taken at the bottom of its table, not at 120 Hz. There it is mostly phase, which the linear
+    threshold already carries, and as a static gain it would move in2 while the clamp holds out2 still, where the
+    OTA, an integrator, leaves in2 at rest. The floor is the highest out2 at which the clamp or the rail acts.
+    """
+    if params.get("clamp_iv") is None:
+        raise BenchOutputError("the model has no clamp table")
+    open_loop = float(abs(params["ota2_gain"][1][0]))
+    clamp = tabulated_clamp(params["clamp_iv"])
+    rest = params["vrest2"] + params["out2_rest"]
+    return {"tables": stage2_tables(net, open_loop, clamp, rest, params["out2_low"], params["out2_high"]),
+            "linear": stage2_tables(net, open_loop, no_clamp, rest, rest - 100.0, rest + 100.0),
+            "net": net, "rest": rest, "floor": max(params["out2_low"], float(params["clamp_iv"][-1, 0]))}
+
+
+def clipping_factors(stage2, swings):
+    """For each swing of out2 that trips the comparator, out1's amplitude that reaches it over the linear one.
+
+    The linear amplitude is swing / p, with p the peak per volt of the same equations without clamp or rails.
+    The clipped one is the least amplitude whose highest x reaches the swing: a grid from 0.8 to 3 times the
+    linear, then twice a finer grid across the interval that holds the crossing, then linear interpolation.
+    """
+    swings = np.asarray(swings, dtype=float)
+    per_volt = stage2_peaks(stage2["linear"], stage2["net"], [1.0])[0]
+    low = np.full(swings.shape, 0.8)
+    high = np.full(swings.shape, 3.0)
+    for points in (24, 8, 8):
+        grid = low[:, None] * (high / low)[:, None] ** np.linspace(0, 1, points)
+        peaks = stage2_peaks(stage2["tables"], stage2["net"], (grid * swings[:, None] / per_volt).ravel())
+        reached = peaks.reshape(grid.shape) >= swings[:, None]
+        if not np.all(reached[:, -1]) or np.any(reached[:, 0]):
+            raise BenchOutputError("a clipped code's threshold lies outside 0.8 to 3 times its linear one")
+        first = np.argmax(reached, axis=1)
+        rows = np.arange(swings.size)
+        low, high = grid[rows, first - 1], grid[rows, first]
+        below, above = peaks.reshape(grid.shape)[rows, first - 1], peaks.reshape(grid.shape)[rows, first]
+    return low + (high - low) * (swings - below) / (above - below)
+
+
 # THRESHOLD
 
 def ideal_threshold(code, vdd):
@@ -229,13 +379,24 @@ def threshold_at_out2(step, comparator_offset, out2_rest):
     return step + comparator_offset - out2_rest
 
 
-def input_thresholds(params, gain_120):
-    """Input threshold of every code, just after a refresh and 2 s later: {(code, 'start'|'end'): volts}."""
-    thresholds = {}
-    for code in CODES:
-        for when in ("start", "end"):
-            swing = threshold_at_out2(params[f"step_{when}"][code], params["offset"][code], params["out2_rest"])
-            thresholds[(code, when)] = swing / gain_120
+def input_thresholds(params, gain_120, stage2=None):
+    """Input threshold of every code, just after a refresh and 2 s later: {(code, 'start'|'end'): volts}.
+
+    Linear, swing / |H(120 Hz)|, unless stage2 (from stage2_model) is given: then a code whose out2 falls to the
+    clamp or the lower rail has its linear threshold multiplied by its clipping factor.
+    """
+    swings = {(code, when): threshold_at_out2(params[f"step_{when}"][code], params["offset"][code],
+                                              params["out2_rest"])
+              for code in CODES for when in ("start", "end")}
+    thresholds = {key: swing / gain_120 for key, swing in swings.items()}
+    if stage2 is None:
+        return thresholds
+
+    clipped = [key for key, swing in swings.items() if stage2["rest"] - swing < stage2["floor"]]
+    if clipped:
+        factors = clipping_factors(stage2, [swings[key] for key in clipped])
+        for key, factor in zip(clipped, factors):
+            thresholds[key] *= float(factor)
     return thresholds
 
 
@@ -301,13 +462,17 @@ def band_noise(net, ota1, ota2, ota_noise, temp_c, low=70.0, high=200.0):
 # WHOLE MODEL
 
 def evaluate(net, params, vdd, temp_c):
-    """Every figure of the model from the network and the block parameters."""
+    """Every figure of the model from the network and the block parameters.
+
+    "thresholds" carries stage 2's clipping and clamp, "linear_thresholds" is the same without them.
+    """
     ota1 = tabulated_gain(params["ota1_gain"])
     ota2 = tabulated_gain(params["ota2_gain"])
     stage1, stage2 = stage_gains(net, ota1, ota2, BAND_CENTRE_HZ)
     gain_120 = float(abs(stage1 * stage2))
     low, high, peak_hz, peak_gain = band_edges(net, ota1, ota2)
-    thresholds = input_thresholds(params, gain_120)
+    linear = input_thresholds(params, gain_120)
+    thresholds = input_thresholds(params, gain_120, stage2_model(net, params))
     ratio, worst_code, worst_when = worst_error(thresholds, vdd)
     peak_per_volt = triangle_peak(net, ota1, ota2)
     swings = [threshold_at_out2(params["step_start"][code], params["offset"][code], params["out2_rest"])
@@ -330,10 +495,16 @@ def evaluate(net, params, vdd, temp_c):
         "peak_gain": peak_gain,
         "dac_gain": dac_gain,
         "code0_threshold_uv": thresholds[(0, "start")] * 1e6,
+        "code7_threshold_uv": thresholds[(7, "start")] * 1e6,
+        "code12_threshold_uv": thresholds[(12, "start")] * 1e6,
         "code15_threshold_uv": thresholds[(15, "start")] * 1e6,
+        "code15_clip_factor": thresholds[(15, "start")] / linear[(15, "start")],
+        "out2_low_mv": params["out2_low"] * 1e3,
+        "clamp_na_at_100mv": float(tabulated_clamp(params["clamp_iv"])(0.1)) * 1e9,
         "triangle_peak_per_volt": peak_per_volt,
         "triangle_code0_uv": swings[0] / peak_per_volt * 1e6,
         "noise_uvrms": band_noise(net, ota1, ota2, params["ota_noise"], temp_c) * 1e6,
         "thresholds": thresholds,
+        "linear_thresholds": linear,
         "triangle_thresholds": [swing / peak_per_volt for swing in swings],
     }

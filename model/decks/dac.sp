@@ -42,15 +42,16 @@ xlt1 vddl vbat 0 t1 t1_h t1_hb ls_up
 xlt0 vddl vbat 0 t0 t0_h t0_hb ls_up
 
 * DAC AND ITS LOADS
-* Wire and gate loads as in the droop bench: the OTA inputs on vrest and the comparator input on vth draw no gate
+* Wire and gate loads as in the droop bench: the OTA inputs on the rest plates and the comparator input on vth draw no gate
 * current in these models.
-xdac vbat 0 vrest vth rst_hb tie_h tie_hb set_hb t4_hb t3_hb t2_hb t1_hb t0_hb dac
-cvrest vrest 0 60f
+xdac vbat 0 vrest1 vrest2 vth rst_hb tie_h tie_hb set_hb t4_hb t3_hb t2_hb t1_hb t0_hb dac
+cvrest1 vrest1 0 60f
+cvrest2 vrest2 0 60f
 cvth vth 0 100f
-.ic v(vrest)={vdd/4} v(vth)={vdd/4}
+.ic v(vrest1)={vdd/4} v(vrest2)={vdd/4} v(vth)={vdd/4}
 
 .control
-save v(vrest) v(vth)
+save v(vrest2) v(vth)
 
 * EVERY CODE
 * The step is read 0.5 ms after the threshold rises and again 2 s later, at the end of a refresh interval.
@@ -61,9 +62,9 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let step_start = 1e3
   let step_end = 1e3
   meas tran vth_a find v(vth) at=1.8m
-  meas tran vrest_a find v(vrest) at=1.8m
+  meas tran vrest_a find v(vrest2) at=1.8m
   meas tran vth_b find v(vth) at=2.0018
-  meas tran vrest_b find v(vrest) at=2.0018
+  meas tran vrest_b find v(vrest2) at=2.0018
   let step_start = vth_a - vrest_a
   let step_end = vth_b - vrest_b
   echo "step_$c = $&step_start"

@@ -12,17 +12,19 @@ vpdb pd_b 0 {vdd}
 vboost boost 0 0
 vboostb boost_b 0 {vdd}
 xbias vbat 0 iref pd pd_b boost boost_b vbp vbn bias
-vrest vrest 0 {vdd/4}
+vrest1 vrest1 0 {vdd/4}
+vrest2 vrest2 0 {vdd/4}
 vth vth 0 {vdd*9/32}
 
 * CHANNEL
-* The board network of the whole-circuit benches, with the islands open and the comparator on out2.
+* The board network of the whole-circuit benches, with the islands open, the clamp across stage 2 and the comparator on out2.
 vsource source 0 dc 0
 .include ../../benches/network.inc
-xota1 vbat 0 vrest inm1 out1 vbp vbn pd ota
-xota2 vbat 0 vrest inm2 out2 vbp vbn pd ota
+xota1 vbat 0 vrest1 inm1 out1 vbp vbn pd ota
+xota2 vbat 0 vrest2 inm2 out2 vbp vbn pd ota
+xclamp vbat 0 in2 out2 vbp vbn pd clamp
 vlow low 0 0
-xreset 0 in1 out1 rc1 in2 out2 rc3 low low reset
+xreset 0 in1 out1 rc1 in2 out2 rc3 low low low reset
 xcmp vbat 0 out2 vth cmp vbp vbn pd pd_b comparator
 
 * LOOP BREAKS
@@ -32,13 +34,13 @@ vinj1 inm1 in1 dc 0 ac 0
 vinj2 inm2 in2 dc 0 ac 0
 
 .control
-save v(out1) v(out2) v(inm1) v(inm2) v(vrest)
+save v(out1) v(out2) v(inm1) v(inm2) v(vrest1) v(vrest2)
 
 * REST
 * C1 and C3 block DC, so out2 rests at VREST plus OTA 2's offset and the islands' leakage through R4.
 op
-let out1_rest_uv = (v(out1) - v(vrest))*1e6
-let out2_rest_uv = (v(out2) - v(vrest))*1e6
+let out1_rest_uv = (v(out1) - v(vrest1))*1e6
+let out2_rest_uv = (v(out2) - v(vrest2))*1e6
 echo "out1_rest_uv = $&out1_rest_uv"
 echo "out2_rest_uv = $&out2_rest_uv"
 

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import subprocess
@@ -154,6 +155,165 @@ def test_droop_end_of_interval_is_judged():
     assert ratio == pytest.approx(10e-3 / 660 / (0.15 * 2.0 / 32 / 660 + 40e-6), rel=1e-6)
 
 
+# CLIPPING IN STAGE 2
+
+def exponential_clamp(at_100mv, mv_per_decade):
+    """A clamp in weak inversion: at_100mv at out2 = 0.1 V, a decade more for every mv_per_decade lower."""
+    return lambda out2: at_100mv * 10 ** ((0.1 - out2) / (mv_per_decade * 1e-3))
+
+
+def clamp_table(clamp):
+    out2 = np.linspace(0, 0.4, 81)
+    return np.column_stack([out2, clamp(out2)])
+
+
+def table_text(table):
+    return "".join(f" {out2:.8e}  {current:.8e} \n" for out2, current in table)
+
+
+def stage2_params(vdd, clamp=None, low=0.0, open_loop=1e5):
+    frequency = np.logspace(-1, 5, 121)
+    current = clamp_table(clamp) if clamp else np.column_stack([np.linspace(0, 0.4, 81), np.zeros(81)])
+    return {"ota2_gain": (frequency, np.full(frequency.size, complex(open_loop))), "clamp_iv": current,
+            "vrest2": vdd / 4, "out2_rest": 0.0, "out2_low": low, "out2_high": vdd}
+
+
+def stage2_gain(net, open_loop):
+    """|out2/out1| at 120 Hz of the inverting stage with a static OTA gain."""
+    feedback = net["r4"]
+    source = net["r3"] + 1 / (2j * math.pi * 120.0 * net["c3"])
+    return abs(feedback / source / (1 + (1 + feedback / source) / open_loop))
+
+
+def stage2_peak_by_integration(net, amplitude, rest, low, high, clamp, open_loop, cycles=10, steps=200):
+    """Highest out2 - rest in the last cycle of a 120 Hz burst at out1 from rest, by RK4 on the charge of C3.
+
+    At each stage out2 is found by bisection on KCL at in2 with OTA 2 in its loop, or set to the rail it cannot
+    leave, with in2 then from KCL. An independent check of the model's tables.
+    """
+    g3, g4 = 1 / net["r3"], 1 / net["r4"]
+    clamp = clamp or (lambda out2: 0.0)
+
+    def residual(w, x, e):
+        return (w - e) * g3 + (x - e) * g4 - clamp(rest + x)
+
+    def in2_and_out2(w):
+        bottom, top = low - rest, high - rest
+        if residual(w, bottom, -bottom / open_loop) >= 0:
+            x = bottom
+        elif residual(w, top, -top / open_loop) <= 0:
+            x = top
+        else:
+            for _ in range(50):
+                x = (bottom + top) / 2
+                if residual(w, x, -x / open_loop) > 0:
+                    top = x
+                else:
+                    bottom = x
+            return -x / open_loop, x
+        return ((w * g3 + x * g4 - clamp(rest + x)) / (g3 + g4)), x
+
+    def derivative(time, v3):
+        w = amplitude * math.sin(2 * math.pi * 120.0 * time) - v3
+        return (w - in2_and_out2(w)[0]) * g3 / net["c3"]
+
+    step = 1 / 120.0 / steps
+    v3, peak = 0.0, -math.inf
+    for index in range(cycles * steps):
+        time = index * step
+        k1 = derivative(time, v3)
+        k2 = derivative(time + step / 2, v3 + step / 2 * k1)
+        k3 = derivative(time + step / 2, v3 + step / 2 * k2)
+        k4 = derivative(time + step, v3 + step * k3)
+        v3 += step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        if index >= (cycles - 1) * steps:
+            peak = max(peak, in2_and_out2(amplitude * math.sin(2 * math.pi * 120.0 * (time + step)) - v3)[1])
+    return peak
+
+
+@pytest.mark.parametrize("vdd, clamp", [(2.8, None), (2.0, exponential_clamp(0.3e-9, 90)),
+                                        (2.0, exponential_clamp(30e-9, 90))])
+def test_clipped_threshold_matches_time_integration(vdd, clamp):
+    # Code 15: out2 swings half of VDD from a quarter, so its negative half-wave reaches VSS.
+    swing = vdd / 2
+    stage2 = channel.stage2_model(NETWORK, stage2_params(vdd, clamp))
+    factor = channel.clipping_factors(stage2, [swing])[0]
+    amplitude = factor * swing / stage2_gain(NETWORK, 1e5)
+    peak = stage2_peak_by_integration(NETWORK, amplitude, vdd / 4, 0.0, vdd, clamp, 1e5)
+    assert peak == pytest.approx(swing, rel=2e-3)
+
+
+def test_hard_clip_without_clamp_known_answer():
+    # The charge C3 takes while out2 sits at VSS lowers the positive half-wave, and it decays with R3 C3 before the
+    # peak, so code 15 trips at 1.24 of linear: less than the 1.38 of a constant shift with out2's mean at rest.
+    stage2 = channel.stage2_model(NETWORK, stage2_params(2.8))
+    factors = channel.clipping_factors(stage2, [(code + 1) * 2.8 / 32 for code in range(7, 16)])
+    assert factors[0] == pytest.approx(1.0, abs=1e-3)
+    assert factors[-1] == pytest.approx(1.241, rel=2e-3)
+    assert np.all(np.diff(factors) > 0)
+
+
+def test_hard_clip_depends_on_rest_over_vdd_alone():
+    factors = [channel.clipping_factors(channel.stage2_model(NETWORK, stage2_params(vdd)), [vdd / 2])[0]
+               for vdd in (2.0, 2.8)]
+    assert factors[0] == pytest.approx(factors[1], rel=1e-3)
+
+
+@pytest.mark.parametrize("vdd", [2.0, 2.8])
+def test_stiff_clamp_keeps_the_linear_threshold(vdd):
+    # A clamp that passes any current at 0.1 V keeps OTA 2 in its loop and in2 at rest, so C3 charges as in
+    # linear operation and the positive half-wave is not moved.
+    stage2 = channel.stage2_model(NETWORK, stage2_params(vdd, exponential_clamp(30e-9, 10)))
+    assert channel.clipping_factors(stage2, [vdd / 2])[0] == pytest.approx(1.0, abs=5e-4)
+
+
+def test_weak_clamp_lies_between():
+    plain = channel.clipping_factors(channel.stage2_model(NETWORK, stage2_params(2.0)), [1.0])[0]
+    weak = channel.clipping_factors(channel.stage2_model(NETWORK, stage2_params(2.0, exponential_clamp(0.3e-9, 90))),
+                                    [1.0])[0]
+    assert 1.02 < weak < plain - 0.02
+
+
+def test_only_codes_that_reach_the_clamp_or_rail_move():
+    vdd = 2.8
+    params = dict(make_params(vdd), **stage2_params(vdd))
+    linear = channel.input_thresholds(params, 660.0)
+    clipped = channel.input_thresholds(params, 660.0, channel.stage2_model(NETWORK, params))
+    assert clipped[(0, "start")] == linear[(0, "start")]
+    assert clipped[(15, "start")] == pytest.approx(1.241 * linear[(15, "start")], rel=2e-3)
+    assert clipped[(15, "end")] > linear[(15, "end")]
+
+
+def test_clamp_table_reads_and_interpolates():
+    clamp = exponential_clamp(30e-9, 90)
+    model = channel.tabulated_clamp(channel.read_clamp_table(table_text(clamp_table(clamp))))
+    assert model(0.1) == pytest.approx(30e-9, rel=1e-6)
+    assert model(0.1234) == pytest.approx(clamp(0.1234), rel=1e-6)
+    assert model(0.7) == pytest.approx(clamp(0.7), rel=1e-3)
+
+
+def garbled_clamp_tables():
+    good = clamp_table(exponential_clamp(30e-9, 90))
+    text = table_text(good)
+    return ["", table_text(good[:10]), text.replace("\n", " 1\n", 1), text.replace("e-0", "x-0", 1),
+            text.replace("3.00000000e-08", "nan"), table_text(good[::-1]), table_text(good[:40]),
+            table_text(good * [1, -1]), table_text(np.column_stack([good[:, 0], np.full(81, 1e-12)])),
+            table_text(np.column_stack([good[:, 0], good[::-1, 1]]))]
+
+
+@pytest.mark.parametrize("text", garbled_clamp_tables())
+def test_missing_or_garbled_clamp_table_fails(text):
+    with pytest.raises(channel.BenchOutputError):
+        channel.read_clamp_table(text)
+
+
+def test_model_without_clamp_table_fails():
+    params = stage2_params(2.8)
+    del params["clamp_iv"]
+    with pytest.raises(channel.BenchOutputError):
+        channel.stage2_model(NETWORK, params)
+
+
 # NOISE
 
 def noise_by_nodal_analysis(net, open_loop, en, temp_c, frequency):
@@ -291,3 +451,70 @@ def test_command_fails_without_signoff():
     result = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py"), "model"], env=env,
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+FAKE_DECKS = """#!/bin/sh
+# Stands in for ngspice: prints each block deck's figures and copies its tables from the fixtures.
+case "$2" in
+  stages.sp) echo "out2_rest_uv = -25"; cp "$FIXTURES/ota1_gain.txt" "$FIXTURES/ota2_gain.txt" . ;;
+  ota_noise.sp) cp "$FIXTURES/ota_noise.txt" . ;;
+  dac.sp) cat "$FIXTURES/dac.out" ;;
+  comparator.sp) cat "$FIXTURES/comparator.out" ;;
+  clamp.sp) cat "$FIXTURES/clamp.out"; if [ -f "$FIXTURES/clamp_iv.txt" ]; then cp "$FIXTURES/clamp_iv.txt" .; fi ;;
+esac
+"""
+
+
+def fake_model_run(tmp_path, clamp_text):
+    """bench.py model with every block deck replaced by fixed figures and tables, ideal at 2.8 V."""
+    fixtures = tmp_path / "fixtures"
+    fixtures.mkdir()
+    frequency = np.logspace(-1, 5, 121)
+    gain = 1e5 / (1 + 1j * frequency / 0.5)
+    for ota in ("ota1", "ota2"):
+        (fixtures / f"{ota}_gain.txt").write_text(
+            "".join(f"{f:.8e} {g.real:.8e} {f:.8e} {g.imag:.8e}\n" for f, g in zip(frequency, gain)))
+    (fixtures / "ota_noise.txt").write_text("".join(f"{f:.6e} 6e-08\n" for f in np.logspace(1, 4, 61)))
+    (fixtures / "dac.out").write_text("".join(f"step_{c} = {(c + 1) * 2.8 / 32}\nstep_end_{c} = {(c + 1) * 2.8 / 32}\n"
+                                              for c in range(16)))
+    (fixtures / "comparator.out").write_text("".join(f"offset_{c} = 0\n" for c in range(16)))
+    (fixtures / "clamp.out").write_text("out2_low = 0.006\nout2_high = 2.79\n")
+    if clamp_text is not None:
+        (fixtures / "clamp_iv.txt").write_text(clamp_text)
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(FAKE_DECKS)
+    fake.chmod(0o755)
+    (tmp_path / "header.spice").write_text(".param vdd=2.8\n")
+    (tmp_path / "cells.spice").write_text("\n")
+    env = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", FIXTURES=str(fixtures),
+               SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VDD="2.8", SIGNOFF_TEMP="27",
+               SIGNOFF_VDDL="1.8", SIGNOFF_SEED="")
+    return subprocess.run([sys.executable, str(ROOT / "model" / "bench.py"), "model"], env=env,
+                          capture_output=True, text=True)
+
+
+def test_command_carries_the_clamp(tmp_path):
+    table = clamp_table(exponential_clamp(30e-9, 90))
+    result = fake_model_run(tmp_path, table_text(table))
+    assert result.returncode == 0, result.stderr
+    figures = channel.read_figures(result.stdout, ["code15_threshold_uv", "code15_clip_factor", "out2_low_mv",
+                                                   "gain_120"])
+    assert figures["code15_clip_factor"] == pytest.approx(1.0, abs=2e-3)
+    assert figures["out2_low_mv"] == pytest.approx(6.0)
+    # 1.4 V of VTH - VREST plus the 25 uV by which out2 rests low
+    assert figures["code15_threshold_uv"] == pytest.approx(1.400025 / figures["gain_120"] * 1e6, rel=2e-3)
+    record = json.loads((tmp_path / "run" / "model.json").read_text())
+    assert record["thresholds_uv"]["15 start"] == pytest.approx(figures["code15_threshold_uv"], rel=1e-5)
+    assert set(record["thresholds_uv"]) == set(record["linear_uv"]) == {f"{c} {w}" for c in range(16)
+                                                                         for w in ("start", "end")}
+
+
+@pytest.mark.parametrize("clamp_text", [None, "", "0 1e-9\n" * 40])
+def test_command_fails_on_missing_or_garbled_clamp_table(tmp_path, clamp_text):
+    result = fake_model_run(tmp_path, clamp_text)
+    assert result.returncode != 0
+    assert "clamp" in result.stderr
+    assert "threshold_error_ratio" not in result.stdout

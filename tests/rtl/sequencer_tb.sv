@@ -4,6 +4,8 @@
 module sequencer_tb;
 
     localparam real PERIOD = 30517.578;        // 32.768 kHz, in ns
+    localparam int BOOST_END_EDGE = 40;
+    localparam int TIE_OPEN_EDGE = 42;
     localparam int THRESHOLD_EDGE = 43;
     localparam int HOLD_EDGE = 200;
     localparam int READY_EDGE = 299;
@@ -124,8 +126,8 @@ module sequencer_tb;
                     model_bias_en = 1'b1;
                     model_boost = 1'b1;
                 end
-                40: model_boost = 1'b0;
-                42: model_tie = 1'b0;
+                BOOST_END_EDGE: model_boost = 1'b0;
+                TIE_OPEN_EDGE: model_tie = 1'b0;
                 THRESHOLD_EDGE: model_t = 5'd1 + code_used;
                 199: model_recharge = 1'b0;
                 HOLD_EDGE: model_hold = 1'b0;
@@ -271,6 +273,28 @@ module sequencer_tb;
 
     always @(negedge ready) if (pd_seen && !pd) fail("ready fell without pd");
 
+    // BOOST BEFORE TIE
+    // The boost must end at an earlier clock edge than the one that opens the tie, in every wake-up and refresh.
+    // The check reads the outputs alone, so it does not rest on the reference model.
+    realtime tie_close_time = 0.0;
+    realtime boost_end_time = 0.0;
+    realtime tie_open_time;
+    int tie_openings = 0;
+    int tie_openings_expected = 0;
+
+    always @(posedge tie) tie_close_time = $realtime;
+    always @(negedge boost) boost_end_time = $realtime;
+
+    always @(negedge tie) begin
+        tie_open_time = $realtime;
+        #1;
+        if (pd_seen && !pd) begin
+            tie_openings++;
+            if (boost !== 1'b0 || boost_end_time <= tie_close_time || boost_end_time >= tie_open_time)
+                fail($sformatf("tie opened with boost %b, boost last ended at %0t ns", boost, boost_end_time));
+        end
+    end
+
     logic glitch_case = 1'b0;
     always @(t) if (glitch_case && (t === 5'd16 || t === 5'd1)) fail($sformatf("glitch code used, t = %0d", t));
 
@@ -335,8 +359,9 @@ module sequencer_tb;
         want(zero + 3, "t", 0);
         want(zero + 4, "bias_en", 1);
         want(zero + 4, "boost", 1);
-        want(zero + 40, "boost", 0);
-        want(zero + 42, "tie", 0);
+        want(zero + BOOST_END_EDGE, "boost", 0);
+        want(zero + TIE_OPEN_EDGE, "tie", 0);
+        if (last >= zero + TIE_OPEN_EDGE) tie_openings_expected++;
         want(zero + THRESHOLD_EDGE, "t", threshold);
         want(zero + 199, "recharge", 0);
         want(zero + HOLD_EDGE, "hold", 0);
@@ -654,6 +679,10 @@ module sequencer_tb;
         release_pd();
         check_wake("last wake-up, code 12", 5'd13);
         repeat (100) @(posedge clk);
+
+        // Every sequence that reached its tie edge was checked for the boost order
+        if (tie_openings != tie_openings_expected)
+            fail($sformatf("%0d tie openings seen, %0d expected", tie_openings, tie_openings_expected));
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
