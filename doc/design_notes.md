@@ -159,6 +159,38 @@ islands, boosted recharge and refresh under hold), then the model and the sequen
 - follower_pm and follower_pm_boost hold the follower loop of OTA 1 on island 1; wake_mismatch, wake_battery_step,
   wake_out2_high, wake_out1_low and wake_out1_high hold the wake-up cases of the plan.
 
+## Revision 3: rest plates, clamp and large signals
+
+- **The rest plates sat at 0.29 VBAT.** With a plate for each stage and the revision 2 pattern (8 units held, 24
+  switched) the rest_level bench put vrest1 at 0.287 to 0.293 VBAT and vrest2 at 0.273 to 0.278 VBAT (sim rest_level
+  at the three corners). Each OTA's input pair is in accumulation while the refresh holds its gate at VBAT and its
+  tail at VSS, so it stores charge that the plate keeps when the bottom plates fall. The lift is close to a fixed
+  fraction of VBAT (1.8 pF of equivalent load on vrest1, 2.3 pF on vrest2 and VTH together). A 6.5 and 25.5 pattern
+  on both plates gave 0.240 to 0.246 and 0.251 to 0.255. Fix: vrest1 holds 6.75 units and switches 25.25, vrest2
+  holds 6.5 and switches 25.5, each with one unit split into two MIM pieces. Both plates now land between 0.2508 and
+  0.2546 VBAT (sim rest_level, three corners), and the rows rest1_level and rest2_level hold them to 0.234 to 0.266.
+- **vrest1 drooped by 146 uV in a second at ff_hot.** vrest1 has no tie, so nothing takes back the off current of
+  its reset PMOS. One L=2 device gave 146 uV/s, one L=8 73, a stack of two L=2 98, a stack of two L=8 61, and a stack
+  of two L=4 54 uV/s (sim droop ff_hot each). Fix: a stack of two L=4 PMOS. vrest2 keeps the tie and the balance
+  junction and droops 27.5 uV/s. The row rest1_droop holds vrest1 to the 80 uV of rest_droop.
+- **OTA 2 as a follower on island 2 had 18 to 24 deg at normal bias.** The recharge path sized for C1 (6.3 kOhm)
+  leaves OTA 2 nearly alone on the 50 pF load, on which it is unstable as a follower, and boost moves the crossover
+  from about 6 kHz to 55 kHz. A sweep of one path resistor from 6 to 190 kOhm found none that served both phases
+  (follower_loop with the resistor swept: 42 to 45 deg boosted and 33 to 42 deg normal at 25 kOhm, 20 deg boosted
+  and 52 to 58 deg normal at 60 kOhm). Fix: island 2's path is 95 kOhm, which puts the zero with C3 near 1.5 kHz,
+  bypassed by 12.6 kOhm and an NMOS switch while boost is high. The reset block gains a boost pin. The follower on
+  island 2 then has 57.5 to 61.1 deg boosted and 56.9 to 58.5 deg at normal bias, and island 1 keeps 82.2 to 87.3 and
+  59.3 to 65.8 deg (sim follower_loop, three corners).
+- **The model's clipped stage 2 without a clamp differs from the plan's estimate.** The model's time-domain stage 2
+  gives code 15 at 1.24 of its linear threshold with the clamp current set to zero, at every corner, where the plan
+  worked 1.38. The plan held out2's mean at rest while it clipped; in the circuit equations the charge that C3 takes
+  during the clip decays with R3 C3 (2.3 ms) before the positive peak. Both agree that code 15 fails without a
+  clamp (error ratio 1.27 to 1.35 in the model). With the clamp, code 15 sits 0.002% from its linear threshold.
+- **cmp_delay's input now slews.** The comparator benches drive their input through OTA 2 in its stage-2 loop
+  with the 50 pF load (C3 left out, so that a DC level parks out2 at any threshold level). OTA 2 slews out2 at under
+  1 mV/us and needs 135 to 151 us from the input step to reach VTH, so the comparator's delay is timed from out2
+  crossing VTH. Timed from the middle of out2's step it would be 69 to 85 us.
+
 ## Model
 
 The model (model/channel.py) takes every parameter from four block decks in model/decks, which model/bench.py runs
@@ -267,3 +299,22 @@ nothing on the open list. The spec check of swellsense took 1012 s and its four 
 deck was the refresh bench, 291 s of ngspice analysis at tt, and each agreement staircase took about 220 s. Its
 table is the one in the README. The revision 2 files alone had given the same figures for every row they share, in
 16 min 27 s on commit 0f57240 (06:29 to 06:45 UTC).
+
+## Revision 3: CI time
+
+- **The first full sign-off of revision 3 took 44 min 45 s.** `signoff run signoff/swellsense.toml` on the working
+  tree (the clamp without its degeneration, before the changes below) spent 2607 s on the spec and 77 s on the three
+  faults, with eight ngspice runs side by side. The refresh bench took 1082 to 1135 s at each corner, the agreement
+  staircase 794 to 868 s, wake case 0 478 to 495 s, each short wake case 140 to 172 s and each sine burst deck about
+  265 s. On its own, with nothing else running, the first 0.6 s of the refresh bench took 215 s (180 s for the
+  revision 2 files, 193 s without the clamp), so most of the time is the cost of one 20 us step of a whole-circuit
+  deck on this machine, and two runs in three of it come from sharing the cores.
+- **What was cut.** The model fault now reruns model_threshold_nominal (three model runs) where it reran
+  model_threshold (sixty). Wake cases 1 to 5 stay active for 40 ms and powered down for 30 ms (0.09 s of whole-circuit
+  time each, from 0.19 s); case 0 keeps its second of activity and 100 ms of power-down at every corner. The mismatch
+  samples of the wake-up run case 5, a silent electrode with the short timing. The agreement staircase spans 0.9 to
+  1.1 of the model in nine steps (from 0.85 to 1.15 in thirteen), which decides the row's 10% alike. The sine bursts
+  hold their amplitude for 28 ms after a 10 ms rise. No row lost a corner, a case or a sample.
+- **What is left.** The refresh bench needs 2.15 s of whole-circuit time, since the sequencer forces its refresh 2 s
+  after the last one, and no shorter deck shows that refresh. It alone runs longer than 13 minutes here, so CI misses
+  its aim of 20 minutes on this machine (the open list, ci_time).
