@@ -39,7 +39,8 @@ bdevready devready 0 v='(time > trelease) && (v(ready) > vddl/2) ? max(v(dev1), 
 bearly early 0 v='(v(detect) > vddl/2) && (v(ready) < vddl/2) ? 1 : 0'
 bdrop drop 0 v='v(ready) < vddl/2 ? 1 : 0'
 
-.tran 20u {tend} 0 20u uic
+* The run goes 0.1 ms past tend, so that a measure at tend never falls past its last point by rounding.
+.tran 20u {tend+0.1m} 0 20u uic
 .save v(ready) v(detect) v(awake) v(early) v(drop) v(dev1) v(dev2) v(devready) v(xchan.vrest1) v(xchan.vrest2)
 .meas tran t_awake when v(awake)=0.5 rise=last
 .meas tran awake_end find v(awake) at={tend}
