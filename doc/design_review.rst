@@ -191,3 +191,65 @@ cut's figures. Each line below is one finding of that round with the test or run
      - minor
      - every whole-circuit deck starts as a power-up with pd high and solves no operating point (design notes,
        Revision 2); the run logs of the final CI run hold no stepping or fallback message
+
+Revision 3
+----------
+
+Whole-circuit runs with large signals after the first complete build, and a reading of the benches and the sign-off
+report, gave the findings below. The plan was revised (a rest plate for each stage, the rest at level 8, a clamp on
+stage 2). Figures come from the CI command on commit f01f0da (the wake-up rows of cases 1 to 5 from `signoff sim` of the wake bench on commit 4832910) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 48
+
+   * - #
+     - Failing case
+     - Severity
+     - Covered by
+   * - 25
+     - Both stages rested on one plate, so a railed stage 2 kicked the plate and stage 1 amplified the kick back
+       into it; code 15 tripped at 0.70 of the model at ss_cold.
+     - serious
+     - a rest plate for each stage; sine_codes brackets at codes 0, 7, 12 and 15 at every corner (sine_brackets):
+       no failed bracket at any corner; the transistors' threshold from out2's swing lies within 4% of the model's at code 0 and within 0.6% at codes 7, 12 and 15
+   * - 26
+     - The rest sat at 0.29 VBAT, since the input pairs' gate charge shares the plate.
+     - serious
+     - rest_level bench, rows rest1_level and rest2_level at every corner: vrest1 0.2508 to 0.2540 VBAT, vrest2 0.2511 to 0.2546 VBAT
+   * - 27
+     - With the split alone, a sine at the top codes clips out2 at VSS, OTA 2 leaves its loop and the waveform moves
+       down, so the top codes trip late.
+     - serious
+     - the clamp block; clamp_check (clamp_leakage, clamp_out2_low, clamp_in2_departure, clamp_bias,
+       stage2_pm_rest, stage2_pm_clamped), stage2_sine (clamp_peak) and model_threshold with the clamped model:
+       leakage at rest 0.86 pA at worst (ff_hot), out2 lowest 44 to 77 mV, in2 within 3.8 mV of vrest2, positive peak 0.997 to 0.998 of linear, stage-2 margin 58.8 deg at rest and 24.0 deg at worst while clamping; model_threshold_nominal 0.098 to 0.107 and model_threshold 0.322 at worst
+   * - 28
+     - The end of the boost coupled onto vrest2 after the tie had opened.
+     - minor
+     - the sequencer testbench checks at every tie opening that boost fell at an earlier edge (logic_bench, 0
+       failures); seq_check in ngspice (seq_boost_before_tie, 2 cycles at every corner)
+   * - 29
+     - The recharge path sized for C1 left OTA 2's follower on island 2 with 18 to 24 deg at normal bias.
+     - minor
+     - island 2's own 95 kOhm path, bypassed while boosted; follower2_pm_boost and follower2_pm at every corner:
+       57.5 to 61.1 deg boosted, 56.9 to 58.5 deg at normal bias
+   * - 30
+     - The boost's charge was under-budgeted (4.4 nC plus up to 1.2 nC onto an island for each refresh).
+     - minor
+     - budget corrected in the datasheet; active_current: 300.5 nA at tt over 110 ms with two refreshes
+   * - 31
+     - bias_check, ls_check and seq_check had no row, so CI never ran them.
+     - minor
+     - rows bias_*, ls_*, seq_* at every corner; the sign-off report lists no bench as not run
+   * - 32
+     - The comparator benches drove its input from an ideal source, and three decks took the kit's cells by an
+       absolute path.
+     - minor
+     - cmp_offset and cmp_delay drive the comparator through OTA 2 in its stage-2 loop with 50 pF; every deck takes
+       the kit's cells from signoff under PDK_ROOT (comparator_offset -10.85 to 9.23 mV at worst, three sigma of 30 samples at levels 9, 16 and 24)
+   * - 33
+     - CI took 28 min 19 s against its aim of 30, and revision 3 needed room under 20.
+     - minor
+     - faults aimed at short rows, shorter wake cases, staircase and bursts; the README records 47 min 35 s for commit f01f0da. The aim
+       of 20 minutes is not met on this machine and stands on the open list (ci_time)

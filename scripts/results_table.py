@@ -21,7 +21,9 @@ END = "<!-- end of results table -->"
 # Where a figure comes from, for rows that are not plain decks.
 SOURCES = {
     "model_threshold": "model, from block decks (OTA and bias extracted)",
+    "model_threshold_nominal": "model, from block decks (OTA and bias extracted)",
     "model_agreement": "model and whole circuit (OTA and bias extracted)",
+    "sine_brackets": "model and whole circuit (OTA and bias extracted)",
     "logic_bench": "RTL in Icarus",
     "logic_reset": "RTL in Icarus",
     "flow_slack_slow": "routed sequencer (OpenROAD)",

@@ -40,11 +40,18 @@ The OTA core and the bias block are drawn; every other block is simulated as its
 
 ## Operation
 
-Both stages rest at VREST, the top plate of a 32-unit array of 1 pF MIM capacitors. The threshold VTH is the top
-plate of a second array of 32 units, whose bottom plates are binary groups of 1, 2, 4, 8 and 16 units. A refresh
-ties both top plates to VBAT with 24 bottom plates at VBAT, releases them and takes every bottom plate to VSS, so
-both sit a quarter of VBAT up, plus a few percent from the gate loads on the plates. The threshold array then raises
-1+c units, which sets VTH - VREST to (1+c) VBAT/32 within the plates' gate loads.
+Each stage rests on a plate of its own: OTA 1 on vrest1 and OTA 2 on vrest2, the top plates of two 32 pF arrays of
+MIM capacitors. The threshold VTH is the top plate of a third array of 32 units of 1 pF, whose bottom plates are
+binary groups of 1, 2, 4, 8 and 16 units. A refresh ties every top plate to VBAT (vrest2 through the tie to VTH) with
+about three quarters of the bottom plates at VBAT, releases them and takes every bottom plate to VSS. The rest arrays
+switch 25.25 units (vrest1) and 25.5 units (vrest2) rather than 24, which takes back the charge that each OTA's input
+pair stores on its plate, so both plates land within 0.005 VBAT of VBAT/4. The tie then opens and the threshold array
+raises 1+c units, which sets VTH - vrest2 to (1+c) VBAT/32 within the plate's gate load.
+
+A kick that a railed stage gives its rest plate through its input pair stays in that stage and pulls its output
+back from the rail. A feedback clamp across stage 2 conducts from in2 to out2 once out2 falls to about 0.1 V, so OTA
+2 stays in its loop when a large signal drives out2 toward VSS, and the positive half-wave, which the comparator
+sees, keeps its linear height.
 
 In power-down every bias line is at its off rail and iref is open. The reset block closes hold, which ties in1 to out1
 and in2 to out2, and recharge, which adds rc1 and rc3. Each island floats with its capacitor and keeps its charge.
@@ -55,10 +62,10 @@ comes two or three clock periods after the release.
 
 | edge | action |
 |---|---|
-| 0 | tie closes, bottom plates to the 24 and 8 pattern |
+| 0 | tie closes, bottom plates of every array to about three quarters at VBAT |
 | 1, 2 | rst closes and opens (top plates to VBAT) |
 | 3 | every bottom plate to VSS |
-| 4 | bias released with boost: both OTAs follow VREST on their islands with ten times their bias (coarse recharge) |
+| 4 | bias released with boost: each OTA follows its rest plate on its island with ten times its bias (coarse recharge) |
 | 40 | boost ends (fine recharge) |
 | 42 | tie opens |
 | 43 | threshold array raises 1+c units; c is taken only when two successive synchronised samples agree |
@@ -99,7 +106,8 @@ The channel is blind from the release to ready; detect stays low and ready high 
 The input threshold of code c is the amplitude of a 120 Hz sine at the electrode that trips the comparator,
 (VTH - Vout2 + Vos) / |H(120 Hz)|, where Vout2 is out2 at rest and Vos the comparator's offset, taken as its trip
 point less VTH. The specification's threshold is (c+1) VDD/(32 x 660), and the model's error stays within 15% of it
-plus 40 uV at every code.
+plus 40 uV at every code (model_threshold_nominal 0.098 to 0.107, and model_threshold 0.314 to 0.322 at mean plus
+three sigma of 20 samples, CI command on commit f01f0da).
 
 The model (model/channel.py) computes the threshold of every code from parameters that block decks make at the same
 corner and mismatch sample: each OTA's open-loop gain into its real load (as a table over frequency), the DAC's step
@@ -107,6 +115,28 @@ at every code after a refresh and 2 s later, the comparator's offset at every th
 The network's values are those of the benches. Each stage's gain is -Zf/Zi reduced by its loop gain, and the
 standard triangle's threshold follows through the channel's transfer function. The records of every code at every
 corner, and the electrode-referred noise spectrum, are in Model records (`make records`).
+
+For a code whose swing at out2 exceeds the rest (code 8 and above at the top of the range), the negative half-wave
+of a sine at threshold reaches the clamp. The model then finds the threshold from a time-domain run of stage 2 with
+OTA 2's gain and output rails, the clamp's measured current against out2 (clamp deck) and C3's charge, and the
+clamp keeps it within 0.002% of the linear threshold at every corner. Without the clamp the same equations put code
+15 at 1.24 of its linear threshold.
+
+On transistors, the sine_codes bench runs the whole circuit at codes 0, 7, 12 and 15 with a 120 Hz burst at 0.9 and
+one at 1.1 of the model's threshold at the corner. Every burst at 0.9 passed without a detect and every burst at 1.1
+raised one, at every corner. The table gives the model's threshold and the threshold that out2's own swing in the
+0.9 burst gives (VTH less out2's rest over that swing, times the burst's amplitude, without the comparator's
+offset), in uV, from the CI command on commit f01f0da.
+
+| code | tt, model | tt, transistors | tt, bracket | ss_cold, model | ss_cold, transistors | ss_cold, bracket | ff_hot, model | ff_hot, transistors | ff_hot, bracket |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 126.6 | 130.8 | held | 92.1 | 93.2 | held | 127.0 | 131.6 | held |
+| 7 | 1039.5 | 1043.9 | held | 743.7 | 745.1 | held | 1045.0 | 1050.6 | held |
+| 12 | 1691.5 | 1694.0 | held | 1209.3 | 1209.8 | held | 1700.6 | 1704.6 | held |
+| 15 | 2085.5 | 2081.7 | held | 1488.2 | 1487.9 | held | 2095.0 | 2094.7 | held |
+
+The curve and the table below predate revision 3 and come from the revision 2 circuit. At these four codes its
+model thresholds lie within 0.1% of the figures above.
 
 ![Threshold against code](img/threshold.png)
 
@@ -151,6 +181,21 @@ results.
 | 200 | 920 | 880 | 1044 |
 | 1000 | 3606 | 3446 | 4109 |
 
+## Current budget
+
+The battery current at tt, 2.8 V and 27 C. The block figures are the plan's budget, checked against the bench
+figures named beside them; the total is the supply bench's.
+
+| item | current | checked by |
+|---|---|---|
+| bias block (reference copy and two lines) | 44 nA | bias_check |
+| two OTAs | 2 x 85 nA | ota_loop |
+| comparator | 35 nA | budget |
+| stage-2 clamp | 11 nA | clamp_check (clamp_bias) |
+| level shifters, DAC and leakage | under 10 nA | ls_check |
+| one refresh with its boost | about 2.2 uA for 1.1 to 2 ms, 4.4 nC, plus up to 1.2 nC onto an island: about 5 nA at one refresh a second, 90 to 110 nA in a 50 ms window that holds one | supply |
+| supply bench, 110 ms active holding two refreshes | 300.5 nA (CI command on commit f01f0da) | active_current |
+
 ## Characteristics
 
 Figures from the CI command (`make test`: `signoff run` of signoff/swellsense.toml and signoff/ota.toml) on commit
@@ -176,19 +221,19 @@ thresholds by the agreement bench, in the same run; the model's gain and edges c
 
 <!-- results table: written by scripts/results_table.py -->
 
-Every row at every corner that binds it, from the CI command on commit 11ea164 (2026-12-23, 07:41 to 08:08 UTC, SIGNOFF PASS). A blank cell is a corner that the row does not bind; two figures are the least and greatest of that corner's cases or the mean less and plus three sigma of its mismatch samples.
+Every row at every corner that binds it, from the CI command (.ci/run on a clean clone) on commit f01f0da (2026-12-23, 15:14 to 16:02 UTC), which ended SIGNOFF PASS for ota and SIGNOFF FAIL for swellsense on the five wake-up rows of cases 1 to 5 alone, whose decks ended a rounding step short of their last measure; those five rows are from `signoff sim` of the wake bench on commit 4832910, which runs the decks 0.1 ms longer (cases 1 to 4 at every corner, case 5 with its eight samples at tt). A blank cell is a corner that the row does not bind; two figures are the least and greatest of that corner's cases or the mean less and plus three sigma of its mismatch samples.
 
 | row | figure | unit | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|---|
-| active_current | battery-rail current when active, including the DAC refresh, extracted OTAs, reference and logic rail excluded | nA | 290 |  |  | at most 400 | OTA and bias extracted, other blocks schematic |
-| powerdown_current | battery-rail current in power-down, transistors | nA |  |  | 0.1555 | at most 10 | OTA and bias extracted, other blocks schematic |
+| active_current | battery-rail current when active, including the DAC refresh, extracted OTAs, reference and logic rail excluded | nA | 300.5 |  |  | at most 400 | OTA and bias extracted, other blocks schematic |
+| powerdown_current | battery-rail current in power-down, transistors | nA |  |  | 0.1569 | at most 10 | OTA and bias extracted, other blocks schematic |
 | wake_time | release of power-down to ready, with each OTA output within 5 mV of rest, transistors | ms | 9.242 | 9.242 | 9.242 | at most 10 | OTA and bias extracted, other blocks schematic |
 | quiet_until_ready | output edges (detect, or ready falling) before ready rises |  | 0 | 0 | 0 | at most 0 | OTA and bias extracted, other blocks schematic |
 | triangle_detect | of three 1.0 mV standard triangles (2 ms rise, 13 ms fall) at code 0, those detected; whole circuit, extracted OTAs |  | 3 | 3 | 3 | at least 3 | OTA and bias extracted, other blocks schematic |
-| comparator_offset | comparator input offset, untrimmed, mean and three sigma of fixed-seed mismatch, at threshold levels across the input range, 3sigma of 30 samples | mV | -11.56 to 7.645 | -10.59 to 9.123 | -11.82 to 5.095 | -15 to 15 | OTA and bias extracted, other blocks schematic |
+| comparator_offset | comparator input offset, untrimmed, mean and three sigma of fixed-seed mismatch, at threshold levels across the input range, 3sigma of 30 samples | mV | -10.51 to 7.531 | -10.85 to 9.231 | -10.43 to 4.587 | -15 to 15 | OTA and bias extracted, other blocks schematic |
 | ota_phase_margin | OTA phase margin at a closed-loop gain of 20 into 50 pF, extracted | deg | 60.75 | 62.62 | 58.67 | at least 50 | OTA and bias extracted |
 | stage1_phase_margin | first-stage loop phase margin at its gain of 33 with its real load | deg | 87.57 | 86.83 | 88.1 | at least 50 | OTA and bias extracted |
-| model_threshold | model, untrimmed: worst code's \|threshold - (c+1)*VDD/(32*660)\| over 15% of that plus 40 uV, 3sigma of 20 samples |  | -0.0309 to 0.3172 | -0.06698 to 0.3137 | -0.05604 to 0.3219 | at most 1 | model, from block decks (OTA and bias extracted) |
+| model_threshold | model, untrimmed: worst code's \|threshold - (c+1)*VDD/(32*660)\| over 15% of that plus 40 uV, 3sigma of 20 samples |  | -0.03056 to 0.317 | -0.06718 to 0.3138 | -0.05397 to 0.3223 | at most 1 | model, from block decks (OTA and bias extracted) |
 | model_agreement | model against transistors on the code-0 standard-triangle threshold | % | 1.25 | 1.25 | 1.25 | at most 10 | model and whole circuit (OTA and bias extracted) |
 | function_typical | whole circuit on transistors at code 15: 1.0 mV triangles ignored, 6.4 mV triangles detected |  | 0 |  |  | at most 0 | OTA and bias extracted, other blocks schematic |
 | logic_bench | self-checking sequencer bench against its reference model, Icarus |  | 0 |  |  | at most 0 | RTL in Icarus |
@@ -196,21 +241,51 @@ Every row at every corner that binds it, from the CI command on commit 11ea164 (
 | flow_slack_slow | worst setup or hold slack of the routed sequencer at the slow corner, 5% derate | ns | 0.6072 |  |  | at least 0 | routed sequencer (OpenROAD) |
 | flow_slack_fast | worst setup or hold slack of the routed sequencer at the fast corner, 5% derate | ns | 0.1504 |  |  | at least 0 | routed sequencer (OpenROAD) |
 | flow_violations | routing and DRC violations of the routed sequencer |  | 0 |  |  | at most 0 | routed sequencer (OpenROAD) |
-| noise | electrode-referred noise from 70 to 200 Hz, estimated from .noise | uVrms | 8.653 | 8.279 | 9.798 | at most 12 (stretch) | OTA and bias extracted |
-| comparator_delay | comparator delay for a 100 mV step with 15 mV overdrive | us | 22.51 | 27.41 | 22.07 | at most 40 (stretch) | OTA and bias extracted, other blocks schematic |
-| follower_pm_boost | OTA 1 loop phase margin as a follower on island 1 with C1 through the recharge path, boosted bias (coarse recharge) | deg | 76.3 | 80.38 | 73.45 | at least 45 | OTA and bias extracted, other blocks schematic |
-| follower_pm | OTA 1 loop phase margin as a follower on island 1 with C1 through the recharge path, normal bias (fine recharge) | deg | 60.72 | 64.04 | 58.08 | at least 45 | OTA and bias extracted, other blocks schematic |
-| rest_droop | VREST change over one second of holding after a refresh, DAC with its real drivers | uV | 3.269 |  | 27.2 | -80 to 80 | OTA and bias extracted, other blocks schematic |
-| threshold_droop | VTH - VREST change over one second of holding after a refresh | uV | -0.5941 |  | -84.4 | -1000 to 1000 | OTA and bias extracted, other blocks schematic |
-| wake_mismatch | largest distance of either OTA output from VREST from ready to 20 ms after the wake-up, mean and three sigma of fixed-seed mismatch, 3sigma of 8 samples | mV | -0.4998 to 3.112 |  |  | at most 5 | OTA and bias extracted, other blocks schematic |
-| wake_battery_step | release of power-down to ready, outputs within 5 mV of rest, after the battery rose by 10 mV since the last refresh | ms | 9.242 | 9.242 | 9.242 | at most 10 | OTA and bias extracted, other blocks schematic |
-| wake_out2_high | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out2 at the high rail | ms | 9.242 | 9.242 | 9.242 | at most 10 | OTA and bias extracted, other blocks schematic |
-| wake_out1_low | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out1 at the low rail | ms | 9.242 | 9.242 | 9.242 | at most 10 | OTA and bias extracted, other blocks schematic |
-| wake_out1_high | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out1 at the high rail | ms | 9.242 | 9.242 | 9.242 | at most 10 | OTA and bias extracted, other blocks schematic |
+| noise | electrode-referred noise from 70 to 200 Hz, estimated from .noise | uVrms | 8.653 | 8.279 | 9.798 | at most 12 (stretch) | OTA and bias extracted, other blocks schematic |
+| comparator_delay | comparator delay for a 100 mV step with 15 mV overdrive | us | 21.65 | 29.03 | 20.49 | at most 40 (stretch) | OTA and bias extracted, other blocks schematic |
+| follower_pm_boost | OTA 1 loop phase margin as a follower on island 1 with C1 through the recharge path, boosted bias (coarse recharge) | deg | 84.65 | 87.27 | 82.21 | at least 45 | OTA and bias extracted, other blocks schematic |
+| follower_pm | OTA 1 loop phase margin as a follower on island 1 with C1 through the recharge path, normal bias (fine recharge) | deg | 62.36 | 65.81 | 59.32 | at least 45 | OTA and bias extracted, other blocks schematic |
+| follower2_pm_boost | OTA 2 loop phase margin as a follower on island 2 with C3 through the recharge path, the 50 pF load and R3, R4, boosted bias (coarse recharge) | deg | 60.49 | 57.51 | 61.12 | at least 45 | OTA and bias extracted, other blocks schematic |
+| follower2_pm | OTA 2 loop phase margin as a follower on island 2 with C3 through the recharge path, the 50 pF load and R3, R4, normal bias (fine recharge) | deg | 57.64 | 58.52 | 56.92 | at least 45 | OTA and bias extracted, other blocks schematic |
+| bias_vbp_normal | current of a unit PMOS copy of vbp at normal bias, 20 nA reference | nA | 23.03 | 20.62 | 23.19 | 15 to 25 | OTA and bias extracted |
+| bias_vbn_normal | current of a unit NMOS copy of vbn at normal bias, 20 nA reference | nA | 22.97 | 20.18 | 23.26 | 15 to 25 | OTA and bias extracted |
+| bias_vbp_boost | current of a unit PMOS copy of vbp with boost high, 20 nA reference | nA | 218.6 | 200.2 | 220.1 | 150 to 250 | OTA and bias extracted |
+| bias_vbn_boost | current of a unit NMOS copy of vbn with boost high, 20 nA reference | nA | 218.1 | 197 | 220.2 | 150 to 250 | OTA and bias extracted |
+| bias_boost_end | fall of boost to vbp within 5% of its normal current; two clock cycles, so the lines are back before the tie opens | us | 14.03 | 16.1 | 12.51 | at most 61 | OTA and bias extracted |
+| bias_powerdown | battery current of the bias block in power-down, 1% of the power-down budget | pA | 0.09583 | 0.1221 | 0.9569 | at most 100 | OTA and bias extracted |
+| ls_up_delay | slowest of ls_up's four output edges into 0.1 pF, from a kit buffer on VDDL; the delay grows steeply as the pull-downs lose their margin over the latch loads | ns | 8.11 | 15.88 | 7.59 | at most 100 | OTA and bias extracted, other blocks schematic |
+| ls_up_swing | largest distance of ls_up's outputs from VBAT or VSS when settled, either state | mV | 3.39e-08 | 3.541e-08 | 3.544e-07 | at most 10 | OTA and bias extracted, other blocks schematic |
+| ls_up_leakage | static VBAT current of one ls_up, worse state; twelve shifters take at most 12% of the power-down budget | pA | 0.4742 | 0.0342 | 11.44 | at most 100 | OTA and bias extracted, other blocks schematic |
+| ls_down_delay | slower of ls_down's two edges from its VBAT-swing input, into a kit inverter | ns | 0.9 | 2.46 | 0.68 | at most 100 | OTA and bias extracted, other blocks schematic |
+| ls_down_swing | largest distance of ls_down's output from VDDL or VSS when settled, either state | mV | 2.055e-08 | 2.866e-08 | 4.3e-08 | at most 10 | OTA and bias extracted, other blocks schematic |
+| seq_settle | clock cycles from hold opening to ready, at the kit buffers' outputs under d_cosim; at least 99 (3.02 ms) | cycles | 99 | 99 | 99 | at least 98.5 | OTA and bias extracted, other blocks schematic |
+| seq_boost_before_tie | clock cycles from the end of the boost to the tie opening, at the kit buffers' outputs; the boost must end first | cycles | 2 | 2 | 2 | at least 0.5 | OTA and bias extracted, other blocks schematic |
+| seq_recharge_before_hold | clock cycles from recharge opening to hold opening, at the kit buffers' outputs; recharge must open first | cycles | 1 | 1 | 1 | at least 0.5 | OTA and bias extracted, other blocks schematic |
+| seq_threshold_code | threshold code on t[4:0] after a wake-up at c = 5 (6 expected), a check of d_cosim's port and bit order |  | 6 | 6 | 6 | 5.5 to 6.5 | OTA and bias extracted, other blocks schematic |
+| seq_detect | clock cycles from the comparator's rise to detect, two synchroniser edges and the output delay | cycles | 3.639 | 3.639 | 3.639 | 2 to 4 | OTA and bias extracted, other blocks schematic |
+| rest1_level | vrest1 over VBAT after a wake-up refresh, level 8 within half a level, DAC with the gate loads of both OTAs and the comparator |  | 0.2508 | 0.2508 | 0.254 | 0.234 to 0.266 | OTA and bias extracted, other blocks schematic |
+| rest2_level | vrest2 over VBAT after a wake-up refresh, level 8 within half a level, DAC with the gate loads of both OTAs and the comparator |  | 0.2523 | 0.2511 | 0.2546 | 0.234 to 0.266 | OTA and bias extracted, other blocks schematic |
+| rest1_droop | vrest1 change over one second of holding after a refresh, DAC with its real drivers | uV | 2.704 |  | 53.83 | -80 to 80 | OTA and bias extracted, other blocks schematic |
+| rest_droop | vrest2 change over one second of holding after a refresh, DAC with its real drivers | uV | 2.669 |  | 27.54 | -80 to 80 | OTA and bias extracted, other blocks schematic |
+| threshold_droop | VTH - vrest2 change over one second of holding after a refresh | uV | -0.1988 |  | -85.08 | -1000 to 1000 | OTA and bias extracted, other blocks schematic |
+| wake_mismatch | largest distance of either OTA output from its rest plate from ready to 20 ms after the wake-up, mean and three sigma of fixed-seed mismatch, 3sigma of 8 samples | mV | -0.5071 to 3.313 |  |  | at most 5 | OTA and bias extracted, other blocks schematic |
+| wake_battery_step | release of power-down to ready, outputs within 5 mV of rest, after the battery rose by 10 mV since the last refresh | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA and bias extracted, other blocks schematic |
+| wake_out2_high | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out2 at the high rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA and bias extracted, other blocks schematic |
+| wake_out1_low | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out1 at the low rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA and bias extracted, other blocks schematic |
+| wake_out1_high | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out1 at the high rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA and bias extracted, other blocks schematic |
 | refresh_quiet | detects raised across refreshes while active at code 0: two seconds of silent electrode, a refresh forced under interference, a refresh after detect falls |  | 0 | 0 | 0 | at most 0 | OTA and bias extracted, other blocks schematic |
-| refresh_rest | out2 distance from VREST at the end of the blind window of each refresh while active | mV | 1.091 | 0.7156 | 1.42 | at most 5 | OTA and bias extracted, other blocks schematic |
+| refresh_rest | out2 distance from vrest2 at the end of the blind window of each refresh while active | mV | 1.302 | 1.426 | 1.533 | at most 5 | OTA and bias extracted, other blocks schematic |
 | refresh_cases | refresh bench cases that did not happen as planned: the forced refresh at 2 s with detect high, and the refresh after detect falls |  | 0 | 0 | 0 | at most 0 | OTA and bias extracted, other blocks schematic |
-| rest_step | largest VREST step while the amplifier is live, through a 1 ms high-pass, silent electrode, from 20 ms after each refresh | uV | 0.03378 | 0.02312 | 0.05344 | at most 80 | OTA and bias extracted, other blocks schematic |
+| rest_step | largest step of either rest plate while the amplifier is live, through a 1 ms high-pass, silent electrode, from 20 ms after each refresh | uV | 0.06693 | 0.04262 | 0.09317 | at most 80 | OTA and bias extracted, other blocks schematic |
+| model_threshold_nominal | model at the nominal draw: worst code's \|threshold - (c+1)*VDD/(32*660)\| over 15% of that plus 40 uV; model_threshold holds its mismatch spread |  | 0.1071 | 0.1007 | 0.09775 | at most 1 | model, from block decks (OTA and bias extracted) |
+| sine_brackets | codes 0, 7, 12 and 15 whose 120 Hz sine burst at 0.9 of the model's threshold raised detect or whose burst at 1.1 did not, whole circuit on transistors |  | 0 | 0 | 0 | at most 0 | model and whole circuit (OTA and bias extracted) |
+| clamp_leakage | current the clamp takes from in2 at rest, channel and junctions, in2 and out2 at VREST2 | pA | 0.006399 | 0.002067 | 0.8636 | -20 to 20 | OTA and bias extracted, other blocks schematic |
+| clamp_out2_low | lowest out2 under a 120 Hz sine whose linear swing is half of VBAT below rest, clamp conducting | V | 0.04406 | 0.06403 | 0.07678 | 0.03 to 0.15 | OTA and bias extracted, other blocks schematic |
+| clamp_in2_departure | largest distance of in2 from VREST2 under the same sine, so OTA 2 stays in its loop | mV | 3.766 | 3.112 | 3.761 | at most 5 | OTA and bias extracted, other blocks schematic |
+| clamp_bias | clamp battery current at rest | nA | 11.27 | 10.17 | 11.53 | 5 to 15 | OTA and bias extracted, other blocks schematic |
+| stage2_pm_rest | stage-2 loop phase margin at rest with the clamp on in2 | deg | 60.88 | 61.81 | 58.75 | at least 50 | OTA and bias extracted, other blocks schematic |
+| stage2_pm_clamped | stage-2 loop phase margin with the sine's peak input current held on in2 and the clamp conducting; the clamp's own conductance raises the feedback factor, so this margin sits below the OTA's | deg | 25.99 | 35.73 | 24.03 | at least 20 | OTA and bias extracted, other blocks schematic |
+| clamp_peak | positive peak of out2 over its linear value under a 120 Hz sine whose linear swing is half of VBAT below rest, stage 2 with its clamp |  | 0.998 | 0.9974 | 0.998 | at least 0.98 | OTA and bias extracted, other blocks schematic |
 | ota: phase_margin | OTA phase margin at a closed-loop gain of 20 into 50 pF, extracted | deg | 60.75 | 62.62 | 58.67 | at least 50 | extracted layout |
 
 <!-- end of results table -->
@@ -246,5 +321,8 @@ layout/bias.py. Both pass DRC in KLayout and Magic and match their schematics in
 
 ## Limitations
 
-The reset switches, DAC, comparator and level shifters are not drawn, so their wires are estimated. ngspice has no
+The reset switches, clamp, DAC, comparator and level shifters are not drawn, so their wires are estimated. While the
+clamp conducts, its own conductance raises stage 2's feedback factor, and the stage-2 loop has 24 to 36 deg of phase
+margin (clamp_check at the held peak of a code-15 sine), so the clipped half-wave may ring; the positive half-wave,
+which the comparator sees, stays within 0.3% of its linear height (stage2_sine). ngspice has no
 periodic noise analysis, so the noise is an estimate from .noise with the channel active and its switches open.

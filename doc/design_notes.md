@@ -318,3 +318,9 @@ table is the one in the README. The revision 2 files alone had given the same fi
 - **What is left.** The refresh bench needs 2.15 s of whole-circuit time, since the sequencer forces its refresh 2 s
   after the last one, and no shorter deck shows that refresh. It alone runs longer than 13 minutes here, so CI misses
   its aim of 20 minutes on this machine (the open list, ci_time).
+- **The CI run after the cuts took 47 min 35 s.** .ci/run on a clean clone of commit f01f0da (15:14 to 16:02 UTC)
+  spent 2741 s on the spec of swellsense and 81 s on its faults; the refresh bench took 1122 to 1136 s at each
+  corner. Its five wake-up rows of cases 1 to 5 gave no figure: their decks end at tend = 0.04 + 0.03 + 0.02 s, which
+  rounds to a hair above the last point of the run, so the measure at tend found nothing. Fix: every wake deck runs
+  0.1 ms past tend (commit 4832910), and `signoff sim` of the wake bench then met those rows at every corner.
+
