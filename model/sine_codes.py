@@ -28,6 +28,20 @@ def envelope(low, high):
     return "venvelope envelope 0 pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
+def judge(figures, threshold, vddl):
+    """Whether each burst raised detect, whether the bracket failed, and the threshold from out2's swing in the 0.9 burst.
+
+    swing_ratio is (VTH - out2 rest) / (out2 peak - out2 rest) in the first burst, so the first burst's amplitude
+    times it is the amplitude at which out2 would reach VTH.
+    """
+    channel.check_range("swing_ratio", figures["swing_ratio"], 0.5, 2.0)
+    if figures["ready_at"] < vddl / 2:
+        raise channel.BenchOutputError("ready had not risen when the first burst began")
+    low = figures["seen_low"] > vddl / 2
+    high = figures["seen_high"] > vddl / 2
+    return low, high, low or not high, RATIOS[0] * threshold * figures["swing_ratio"]
+
+
 def compose_burst(header, netlist, code, threshold):
     if not (bench.ROOT / "build" / "rtl" / "sequencer.vvp").exists():
         raise SystemExit("the sequencer is not built: run make rtl")
@@ -66,19 +80,14 @@ def main():
     failed = 0
     record = {}
     for code in CODES:
+        threshold = thresholds[(code, "start")]
         try:
             figures = channel.read_figures(outputs[code], ["ready_at", "seen_low", "seen_high", "out2_low", "out2_high",
                                                            "swing_ratio"])
-            channel.check_range("swing_ratio", figures["swing_ratio"], 0.5, 2.0)
+            low, high, missed, swing = judge(figures, threshold, vddl)
         except channel.BenchOutputError as error:
             raise SystemExit(f"sine_codes, code {code}: {error}") from None
-        if figures["ready_at"] < vddl / 2:
-            raise SystemExit(f"sine_codes, code {code}: ready had not risen when the first burst began")
-        low = figures["seen_low"] > vddl / 2
-        high = figures["seen_high"] > vddl / 2
-        failed += low or not high
-        threshold = thresholds[(code, "start")]
-        swing = RATIOS[0] * threshold * figures["swing_ratio"]
+        failed += missed
         record[code] = {"model_uv": threshold * 1e6, "swing_uv": swing * 1e6, "tripped_at_0.9": low,
                         "tripped_at_1.1": high, "out2_peak_0.9": figures["out2_low"],
                         "out2_peak_1.1": figures["out2_high"]}
