@@ -429,17 +429,22 @@ echo "out2_rest_uv = failed"
 """
 
 
-def test_command_fails_on_garbled_output(tmp_path):
+def fake_signoff(tmp_path, script, **extra):
+    """The environment of a signoff command bench at 2.8 V, with script standing in for ngspice on PATH."""
     tools = tmp_path / "tools"
     tools.mkdir()
     fake = tools / "ngspice"
-    fake.write_text(FAKE_NGSPICE)
+    fake.write_text(script)
     fake.chmod(0o755)
     (tmp_path / "header.spice").write_text(".param vdd=2.8\n")
     (tmp_path / "cells.spice").write_text("\n")
-    env = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", SIGNOFF_DIR=str(tmp_path / "run"),
-               SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
-               SIGNOFF_VDD="2.8", SIGNOFF_TEMP="27", SIGNOFF_VDDL="1.8", SIGNOFF_SEED="")
+    return dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", SIGNOFF_DIR=str(tmp_path / "run"),
+                SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
+                SIGNOFF_VDD="2.8", SIGNOFF_TEMP="27", SIGNOFF_VDDL="1.8", SIGNOFF_SEED="", **extra)
+
+
+def test_command_fails_on_garbled_output(tmp_path):
+    env = fake_signoff(tmp_path, FAKE_NGSPICE)
     result = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py"), "model"], env=env,
                             capture_output=True, text=True)
     assert result.returncode != 0
@@ -481,17 +486,7 @@ def fake_model_run(tmp_path, clamp_text):
     (fixtures / "clamp.out").write_text("out2_low = 0.006\nout2_high = 2.79\n")
     if clamp_text is not None:
         (fixtures / "clamp_iv.txt").write_text(clamp_text)
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    fake = tools / "ngspice"
-    fake.write_text(FAKE_DECKS)
-    fake.chmod(0o755)
-    (tmp_path / "header.spice").write_text(".param vdd=2.8\n")
-    (tmp_path / "cells.spice").write_text("\n")
-    env = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", FIXTURES=str(fixtures),
-               SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VDD="2.8", SIGNOFF_TEMP="27",
-               SIGNOFF_VDDL="1.8", SIGNOFF_SEED="")
+    env = fake_signoff(tmp_path, FAKE_DECKS, FIXTURES=str(fixtures))
     return subprocess.run([sys.executable, str(ROOT / "model" / "bench.py"), "model"], env=env,
                           capture_output=True, text=True)
 
