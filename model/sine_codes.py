@@ -10,7 +10,6 @@ burst at 1.1 is not.
 
 import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -71,11 +70,10 @@ def main():
         raise SystemExit(f"sine_codes: {error}") from None
 
     # BURSTS
-    # One deck for each code, run side by side, each ngspice on one thread.
-    decks = {code: compose_burst(header, netlist, code, thresholds[(code, "start")]) for code in CODES}
-    with ThreadPoolExecutor(max_workers=len(CODES)) as pool:
-        outputs = dict(zip(CODES, pool.map(lambda code: bench.run_deck(f"burst{code}", decks[code], folder, 30),
-                                           CODES)))
+    # One deck for each code, one after another: signoff gives this command one core, so one ngspice runs at a time.
+    outputs = {code: bench.run_deck(f"burst{code}", compose_burst(header, netlist, code, thresholds[(code, "start")]),
+                                    folder, 30)
+               for code in CODES}
 
     failed = 0
     record = {}
