@@ -197,7 +197,7 @@ Revision 3
 
 Whole-circuit runs with large signals after the first complete build, and a reading of the benches and the sign-off
 report, gave the findings below. The plan was revised (a rest plate for each stage, the rest at level 8, a clamp on
-stage 2). Figures come from the CI command on commit f01f0da (the wake-up rows of cases 1 to 5 from `signoff sim` of the wake bench on commit 4832910) unless another run is named.
+stage 2). Figures come from the CI command on commit 6b63062 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -237,7 +237,7 @@ stage 2). Figures come from the CI command on commit f01f0da (the wake-up rows o
    * - 30
      - The boost's charge was under-budgeted (4.4 nC plus up to 1.2 nC onto an island for each refresh).
      - minor
-     - budget corrected in the datasheet; active_current: 300.5 nA at tt over 110 ms with two refreshes
+     - budget corrected in the datasheet; active_current: 300.8 nA at tt over 110 ms with two refreshes
    * - 31
      - bias_check, ls_check and seq_check had no row, so CI never ran them.
      - minor
@@ -251,5 +251,7 @@ stage 2). Figures come from the CI command on commit f01f0da (the wake-up rows o
    * - 33
      - CI took 28 min 19 s against its aim of 30, and revision 3 needed room under 20.
      - minor
-     - faults aimed at short rows, shorter wake cases, staircase and bursts; the README records 47 min 35 s for commit f01f0da. The aim
-       of 20 minutes is not met on this machine and stands on the open list (ci_time)
+     - faults aimed at short rows, shorter wake cases, staircase and bursts; the sine bursts run one after another on the
+       one core that signoff gives their command, the longest benches' rows come first, and decks with XSPICE devices
+       keep ngspice's truncation-error factor of 7. .ci/run on a clean clone of commit 6b63062 took 15 min 57 s
+       (README, Results); the longest deck is the refresh bench, 416 to 431 s at each corner

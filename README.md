@@ -28,16 +28,13 @@ scripts in `layout/`. The datasheet is `doc/datasheet.md`, and the failures met 
 
 Every row of both configurations, at every corner that binds it, is in the datasheet's results table
 (doc/datasheet.md, Results). It comes from the CI command (`make test`, run by .ci/run on a clean clone with ../shared
-beside it) on commit f01f0da, 2026-12-23 from 15:14 to 16:02 UTC: 47 min 35 s of wall time on 8 cores. That run
-ended SIGNOFF PASS for ota and SIGNOFF FAIL for swellsense, whose only failures were the five wake-up rows of cases 1
-to 5: their decks ended a rounding step before their last measure, so no figure was read. Commit 4832910 runs them
-0.1 ms longer, and `signoff sim` of the wake bench on it met those rows at every corner (9.23 ms, and 3.31 mV at mean
-plus three sigma of the mismatch samples). A clean-clone run of .ci/run on commit 4832910 was started but had not
-finished when these notes were written. The longest deck of the CI run was the refresh bench, 1122 to 1136 s of
-ngspice at each corner, since its 2 s forced refresh needs 2.15 s of whole-circuit time.
+beside it and an empty HOME) on commit 6b63062, 2026-12-23 from 19:40 to 19:56 UTC, which ended SIGNOFF PASS for
+swellsense and for ota.
 
-CI misses its aim of 20 minutes on this machine, and that stands on the open list, signoff/pending (ci_time). Only a
-last line of SIGNOFF PASS from `signoff run` is signed off.
+CI time, a benchmark figure of that run and not a timed test: 15 min 57 s of wall time on this 8-core machine, against
+an aim of 20 minutes. The sign-off of swellsense ran up to 8 ngspice runs side by side; its longest deck was the refresh
+bench, 416 to 431 s of ngspice at each corner, since the sequencer forces its refresh 2 s after the last one and the
+deck needs 2.15 s of whole-circuit time. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
 ## Set-up
 

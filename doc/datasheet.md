@@ -107,7 +107,7 @@ The input threshold of code c is the amplitude of a 120 Hz sine at the electrode
 (VTH - Vout2 + Vos) / |H(120 Hz)|, where Vout2 is out2 at rest and Vos the comparator's offset, taken as its trip
 point less VTH. The specification's threshold is (c+1) VDD/(32 x 660), and the model's error stays within 15% of it
 plus 40 uV at every code (model_threshold_nominal 0.098 to 0.107, and model_threshold 0.314 to 0.322 at mean plus
-three sigma of 20 samples, CI command on commit f01f0da).
+three sigma of 20 samples, CI command on commit 6b63062).
 
 The model (model/channel.py) computes the threshold of every code from parameters that block decks make at the same
 corner and mismatch sample: each OTA's open-loop gain into its real load (as a table over frequency), the DAC's step
@@ -126,13 +126,13 @@ On transistors, the sine_codes bench runs the whole circuit at codes 0, 7, 12 an
 one at 1.1 of the model's threshold at the corner. Every burst at 0.9 passed without a detect and every burst at 1.1
 raised one, at every corner. The table gives the model's threshold and the threshold that out2's own swing in the
 0.9 burst gives (VTH less out2's rest over that swing, times the burst's amplitude, without the comparator's
-offset), in uV, from the CI command on commit f01f0da.
+offset), in uV, from the CI command on commit 6b63062.
 
 | code | tt, model | tt, transistors | tt, bracket | ss_cold, model | ss_cold, transistors | ss_cold, bracket | ff_hot, model | ff_hot, transistors | ff_hot, bracket |
 |---|---|---|---|---|---|---|---|---|---|
 | 0 | 126.6 | 130.8 | held | 92.1 | 93.2 | held | 127.0 | 131.6 | held |
-| 7 | 1039.5 | 1043.9 | held | 743.7 | 745.1 | held | 1045.0 | 1050.6 | held |
-| 12 | 1691.5 | 1694.0 | held | 1209.3 | 1209.8 | held | 1700.6 | 1704.6 | held |
+| 7 | 1039.5 | 1043.9 | held | 743.7 | 745.1 | held | 1045.0 | 1050.7 | held |
+| 12 | 1691.5 | 1694.0 | held | 1209.3 | 1209.8 | held | 1700.6 | 1704.7 | held |
 | 15 | 2085.5 | 2081.7 | held | 1488.2 | 1487.9 | held | 2095.0 | 2094.7 | held |
 
 The curve and the table below predate revision 3 and come from the revision 2 circuit. At these four codes its
@@ -194,12 +194,12 @@ figures named beside them; the total is the supply bench's.
 | stage-2 clamp | 11 nA | clamp_check (clamp_bias) |
 | level shifters, DAC and leakage | under 10 nA | ls_check |
 | one refresh with its boost | about 2.2 uA for 1.1 to 2 ms, 4.4 nC, plus up to 1.2 nC onto an island: about 5 nA at one refresh a second, 90 to 110 nA in a 50 ms window that holds one | supply |
-| supply bench, 110 ms active holding two refreshes | 300.5 nA (CI command on commit f01f0da) | active_current |
+| supply bench, 110 ms active holding two refreshes | 300.8 nA (CI command on commit 6b63062) | active_current |
 
 ## Characteristics
 
 Figures from the CI command (`make test`: `signoff run` of signoff/swellsense.toml and signoff/ota.toml) on commit
-11ea164, 2026-12-23, from 07:41 to 08:08 UTC, which ended SIGNOFF PASS for both. tt is 2.8 V and 27 C; ss_cold is
+6b63062, 2026-12-23, from 19:40 to 19:56 UTC, which ended SIGNOFF PASS for both. tt is 2.8 V and 27 C; ss_cold is
 2.0 V and 0 C with high passives; ff_hot is 2.8 V and 70 C with low passives. The OTA and the bias block are simulated from their extracted layouts (capacitance only) in every
 bench; the reset switches, DAC, comparator and level shifters from their schematics.
 
@@ -208,10 +208,10 @@ bench; the reset switches, DAC, comparator and level shifters from their schemat
 | OTA quiescent current, each (nA) | 85.0 | 75.7 | 87.0 |
 | OTA open-loop gain, gain-20 stage into 50 pF (dB) | 76.6 | 75.6 | 75.8 |
 | OTA gain-bandwidth (kHz) | 51.1 | 44.5 | 51.4 |
-| gain at 120 Hz, electrode to out2, transistors (noise bench) | 668.7 | 669.9 | 664.6 |
+| gain at 120 Hz, electrode to out2, transistors (noise bench) | 668.7 | 669.3 | 664.6 |
 | 3 dB edges of the channel, transistors (Hz) | 50.4, 295 | 50.2, 284 | 50.1, 294 |
 | gain at 120 Hz and 3 dB edges, model (Hz) | 668.9; 50.4, 295 | 670.1; 50.2, 284 | 664.9; 50.1, 294 |
-| code-0 standard-triangle threshold, model and transistors (uV) | 213.2, 215.9 | 156.3, 158.3 | 213.9, 216.5 |
+| code-0 standard-triangle threshold, model and transistors (uV) | 213.2, 215.9 | 156.3, 158.3 | 213.8, 216.4 |
 
 The OTA figures are printed by the ota_loop bench, the transistor gain and edges by the noise bench and the
 thresholds by the agreement bench, in the same run; the model's gain and edges come from `make records` on commit
@@ -221,11 +221,11 @@ thresholds by the agreement bench, in the same run; the model's gain and edges c
 
 <!-- results table: written by scripts/results_table.py -->
 
-Every row at every corner that binds it, from the CI command (.ci/run on a clean clone) on commit f01f0da (2026-12-23, 15:14 to 16:02 UTC), which ended SIGNOFF PASS for ota and SIGNOFF FAIL for swellsense on the five wake-up rows of cases 1 to 5 alone, whose decks ended a rounding step short of their last measure; those five rows are from `signoff sim` of the wake bench on commit 4832910, which runs the decks 0.1 ms longer (cases 1 to 4 at every corner, case 5 with its eight samples at tt). A blank cell is a corner that the row does not bind; two figures are the least and greatest of that corner's cases or the mean less and plus three sigma of its mismatch samples.
+Every row at every corner that binds it, from the CI command (.ci/run on a clean clone) on commit 6b63062 (2026-12-23, 19:40 to 19:56 UTC), which ended SIGNOFF PASS for both configurations. A blank cell is a corner that the row does not bind; two figures are the least and greatest of that corner's cases or the mean less and plus three sigma of its mismatch samples.
 
 | row | figure | unit | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|---|
-| active_current | battery-rail current when active, including the DAC refresh, extracted OTAs, reference and logic rail excluded | nA | 300.5 |  |  | at most 400 | OTA and bias extracted, other blocks schematic |
+| active_current | battery-rail current when active, including the DAC refresh, extracted OTAs, reference and logic rail excluded | nA | 300.8 |  |  | at most 400 | OTA and bias extracted, other blocks schematic |
 | powerdown_current | battery-rail current in power-down, transistors | nA |  |  | 0.1569 | at most 10 | OTA and bias extracted, other blocks schematic |
 | wake_time | release of power-down to ready, with each OTA output within 5 mV of rest, transistors | ms | 9.242 | 9.242 | 9.242 | at most 10 | OTA and bias extracted, other blocks schematic |
 | quiet_until_ready | output edges (detect, or ready falling) before ready rises |  | 0 | 0 | 0 | at most 0 | OTA and bias extracted, other blocks schematic |
@@ -243,6 +243,16 @@ Every row at every corner that binds it, from the CI command (.ci/run on a clean
 | flow_violations | routing and DRC violations of the routed sequencer |  | 0 |  |  | at most 0 | routed sequencer (OpenROAD) |
 | noise | electrode-referred noise from 70 to 200 Hz, estimated from .noise | uVrms | 8.653 | 8.279 | 9.798 | at most 12 (stretch) | OTA and bias extracted, other blocks schematic |
 | comparator_delay | comparator delay for a 100 mV step with 15 mV overdrive | us | 21.65 | 29.03 | 20.49 | at most 40 (stretch) | OTA and bias extracted, other blocks schematic |
+| refresh_quiet | detects raised across refreshes while active at code 0: two seconds of silent electrode, a refresh forced under interference, a refresh after detect falls |  | 0 | 0 | 0 | at most 0 | OTA and bias extracted, other blocks schematic |
+| refresh_rest | out2 distance from vrest2 at the end of the blind window of each refresh while active | mV | 1.251 | 1.405 | 1.495 | at most 5 | OTA and bias extracted, other blocks schematic |
+| refresh_cases | refresh bench cases that did not happen as planned: the forced refresh at 2 s with detect high, and the refresh after detect falls |  | 0 | 0 | 0 | at most 0 | OTA and bias extracted, other blocks schematic |
+| rest_step | largest step of either rest plate while the amplifier is live, through a 1 ms high-pass, silent electrode, from 20 ms after each refresh | uV | 0.06691 | 0.04263 | 0.09319 | at most 80 | OTA and bias extracted, other blocks schematic |
+| sine_brackets | codes 0, 7, 12 and 15 whose 120 Hz sine burst at 0.9 of the model's threshold raised detect or whose burst at 1.1 did not, whole circuit on transistors |  | 0 | 0 | 0 | at most 0 | model and whole circuit (OTA and bias extracted) |
+| wake_mismatch | largest distance of either OTA output from its rest plate from ready to 20 ms after the wake-up, mean and three sigma of fixed-seed mismatch, 3sigma of 8 samples | mV | -0.5111 to 3.282 |  |  | at most 5 | OTA and bias extracted, other blocks schematic |
+| wake_battery_step | release of power-down to ready, outputs within 5 mV of rest, after the battery rose by 10 mV since the last refresh | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA and bias extracted, other blocks schematic |
+| wake_out2_high | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out2 at the high rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA and bias extracted, other blocks schematic |
+| wake_out1_low | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out1 at the low rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA and bias extracted, other blocks schematic |
+| wake_out1_high | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out1 at the high rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA and bias extracted, other blocks schematic |
 | follower_pm_boost | OTA 1 loop phase margin as a follower on island 1 with C1 through the recharge path, boosted bias (coarse recharge) | deg | 84.65 | 87.27 | 82.21 | at least 45 | OTA and bias extracted, other blocks schematic |
 | follower_pm | OTA 1 loop phase margin as a follower on island 1 with C1 through the recharge path, normal bias (fine recharge) | deg | 62.36 | 65.81 | 59.32 | at least 45 | OTA and bias extracted, other blocks schematic |
 | follower2_pm_boost | OTA 2 loop phase margin as a follower on island 2 with C3 through the recharge path, the 50 pF load and R3, R4, boosted bias (coarse recharge) | deg | 60.49 | 57.51 | 61.12 | at least 45 | OTA and bias extracted, other blocks schematic |
@@ -268,17 +278,7 @@ Every row at every corner that binds it, from the CI command (.ci/run on a clean
 | rest1_droop | vrest1 change over one second of holding after a refresh, DAC with its real drivers | uV | 2.704 |  | 53.83 | -80 to 80 | OTA and bias extracted, other blocks schematic |
 | rest_droop | vrest2 change over one second of holding after a refresh, DAC with its real drivers | uV | 2.669 |  | 27.54 | -80 to 80 | OTA and bias extracted, other blocks schematic |
 | threshold_droop | VTH - vrest2 change over one second of holding after a refresh | uV | -0.1988 |  | -85.08 | -1000 to 1000 | OTA and bias extracted, other blocks schematic |
-| wake_mismatch | largest distance of either OTA output from its rest plate from ready to 20 ms after the wake-up, mean and three sigma of fixed-seed mismatch, 3sigma of 8 samples | mV | -0.5071 to 3.313 |  |  | at most 5 | OTA and bias extracted, other blocks schematic |
-| wake_battery_step | release of power-down to ready, outputs within 5 mV of rest, after the battery rose by 10 mV since the last refresh | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA and bias extracted, other blocks schematic |
-| wake_out2_high | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out2 at the high rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA and bias extracted, other blocks schematic |
-| wake_out1_low | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out1 at the low rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA and bias extracted, other blocks schematic |
-| wake_out1_high | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out1 at the high rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA and bias extracted, other blocks schematic |
-| refresh_quiet | detects raised across refreshes while active at code 0: two seconds of silent electrode, a refresh forced under interference, a refresh after detect falls |  | 0 | 0 | 0 | at most 0 | OTA and bias extracted, other blocks schematic |
-| refresh_rest | out2 distance from vrest2 at the end of the blind window of each refresh while active | mV | 1.302 | 1.426 | 1.533 | at most 5 | OTA and bias extracted, other blocks schematic |
-| refresh_cases | refresh bench cases that did not happen as planned: the forced refresh at 2 s with detect high, and the refresh after detect falls |  | 0 | 0 | 0 | at most 0 | OTA and bias extracted, other blocks schematic |
-| rest_step | largest step of either rest plate while the amplifier is live, through a 1 ms high-pass, silent electrode, from 20 ms after each refresh | uV | 0.06693 | 0.04262 | 0.09317 | at most 80 | OTA and bias extracted, other blocks schematic |
 | model_threshold_nominal | model at the nominal draw: worst code's \|threshold - (c+1)*VDD/(32*660)\| over 15% of that plus 40 uV; model_threshold holds its mismatch spread |  | 0.1071 | 0.1007 | 0.09775 | at most 1 | model, from block decks (OTA and bias extracted) |
-| sine_brackets | codes 0, 7, 12 and 15 whose 120 Hz sine burst at 0.9 of the model's threshold raised detect or whose burst at 1.1 did not, whole circuit on transistors |  | 0 | 0 | 0 | at most 0 | model and whole circuit (OTA and bias extracted) |
 | clamp_leakage | current the clamp takes from in2 at rest, channel and junctions, in2 and out2 at VREST2 | pA | 0.006399 | 0.002067 | 0.8636 | -20 to 20 | OTA and bias extracted, other blocks schematic |
 | clamp_out2_low | lowest out2 under a 120 Hz sine whose linear swing is half of VBAT below rest, clamp conducting | V | 0.04406 | 0.06403 | 0.07678 | 0.03 to 0.15 | OTA and bias extracted, other blocks schematic |
 | clamp_in2_departure | largest distance of in2 from VREST2 under the same sine, so OTA 2 stays in its loop | mV | 3.766 | 3.112 | 3.761 | at most 5 | OTA and bias extracted, other blocks schematic |

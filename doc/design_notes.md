@@ -315,12 +315,34 @@ table is the one in the README. The revision 2 files alone had given the same fi
   samples of the wake-up run case 5, a silent electrode with the short timing. The agreement staircase spans 0.9 to
   1.1 of the model in nine steps (from 0.85 to 1.15 in thirteen), which decides the row's 10% alike. The sine bursts
   hold their amplitude for 28 ms after a 10 ms rise. No row lost a corner, a case or a sample.
-- **What is left.** The refresh bench needs 2.15 s of whole-circuit time, since the sequencer forces its refresh 2 s
-  after the last one, and no shorter deck shows that refresh. It alone runs longer than 13 minutes here, so CI misses
-  its aim of 20 minutes on this machine (the open list, ci_time).
+- **What was left after the first attempt.** The refresh bench needs 2.15 s of whole-circuit time, since the
+  sequencer forces its refresh 2 s after the last one, and no shorter deck shows that refresh. It ran longer than 13
+  minutes in that sign-off, so CI missed its aim.
 - **The CI run after the cuts took 47 min 35 s.** .ci/run on a clean clone of commit f01f0da (15:14 to 16:02 UTC)
   spent 2741 s on the spec of swellsense and 81 s on its faults; the refresh bench took 1122 to 1136 s at each
   corner. Its five wake-up rows of cases 1 to 5 gave no figure: their decks end at tend = 0.04 + 0.03 + 0.02 s, which
   rounds to a hair above the last point of the run, so the measure at tend found nothing. Fix: every wake deck runs
   0.1 ms past tend (commit 4832910), and `signoff sim` of the wake bench then met those rows at every corner.
-
+- **Second attempt: the cores were oversubscribed, and the refresh bench started last.** Timed alone on commit
+  8d6338a, the whole refresh deck took 400 s at tt (121839 accepted points, nearly all at the 20 us ceiling), against
+  1122 to 1136 s in the CI run; eight copies of a 0.12 s cut of it side by side took 31 to 41 s each against 29 s
+  alone, so eight runs on eight cores cost a quarter, not two thirds. Three things made up the rest:
+  - sine_codes ran its four burst decks side by side inside the one core that signoff gives a command, so three
+    corners put up to nine more ngspice runs on the machine. The bursts now run one after another.
+  - signoff starts the runs in the order of the rows, the specification's first, and the refresh rows came late among
+    the project rows. They, the sine bursts and the wake cases now come first.
+  - With any XSPICE device in a deck, ngspice lowers its truncation-error factor trtol from 7 to 1 for the whole
+    circuit ("Reducing trtol to 1 for xspice 'A' devices"); `set xtrtol=7` (the [spice] init of
+    signoff/swellsense.toml) keeps 7. On a sine-burst deck at code 15 (tt) that took 21.9 s against 31.1 s with the
+    same figures to four digits (swing_ratio 1.10907 both, out2 rest 706.29 against 706.34 mV), and on the refresh
+    deck 363 s against 400 s, with every figure alike but out2_dev_mv (1.25 against 1.30 mV).
+  A longer ceiling on the step was tried and dropped: with the sequencer's outputs 100 us after their clock edge and
+  80 us steps, the burst deck moved out2's rest by 27 mV, and with 250 us it railed out2.
+- **The CI run after the second attempt took 15 min 57 s.** .ci/run on a clean clone of commit 6b63062 (19:40 to
+  19:56 UTC) ended SIGNOFF PASS for both configurations. In the sign-off of swellsense the refresh bench started 394 s
+  in and took 416 to 431 s at each corner; the model's 63 runs took 1877 s of ngspice in all, the wake bench's 23
+  runs 1208 s, the agreement staircases 729 s and the sine bursts 545 s. In the datasheet's results table, which
+  it replaced, every figure is alike to four digits but those of four rows: refresh_rest 1.25 to 1.50 mV (from 1.30 to 1.53 on
+  f01f0da), rest_step in its fourth digit, wake_mismatch 3.28 mV (from 3.31 in `signoff sim` on
+  4832910) and active_current 300.8 nA (from 300.5). No sine bracket failed, and two of the twelve transistor
+  thresholds moved by 0.1 uV.
