@@ -103,7 +103,7 @@ def channel():
     top.set_ylabel("electrode (mV)")
     middle.plot(time, waves["v(out2)"], lw=0.8, label="out2")
     middle.plot(time, waves["v(xchan.vth)"], lw=0.8, label="VTH")
-    middle.plot(time, waves["v(xchan.vrest2)"], lw=0.8, label="VREST")
+    middle.plot(time, waves["v(xchan.vrest2)"], lw=0.8, label="VREST2")
     middle.set_ylabel("V")
     middle.legend(loc="upper left", fontsize=8)
     bottom.plot(time, waves["v(detect)"], lw=0.8)
@@ -131,18 +131,18 @@ def gain(model_tt):
 
 
 def wake():
-    names = "v(xchan.vrest2) v(out1) v(out2) v(hold) v(recharge) v(ready)"
+    names = "v(xchan.vrest1) v(xchan.vrest2) v(out1) v(out2) v(hold) v(recharge) v(ready)"
     work = rerun(assembled("wake"), "wake", lambda text: re.sub(r"(?m)^\.save .*$", f".save {names}", text))
     draw_wake(read_raw(work / "out.raw"))
 
 
 def draw_wake(waves, release=1.11):
-    """Each OTA output against VREST from the release of pd, with the sequencer's hold, recharge and ready."""
+    """Each OTA output against its own rest plate from the release of pd, with the sequencer's hold, recharge and ready."""
     keep = [k for k, t in enumerate(waves["time"]) if release - 1e-3 <= t]
     time = [(waves["time"][k] - release) * 1e3 for k in keep]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 5), gridspec_kw={"height_ratios": [3, 1]})
-    for name, label in (("v(out1)", "out1 - VREST"), ("v(out2)", "out2 - VREST")):
-        top.plot(time, [(waves[name][k] - waves["v(xchan.vrest2)"][k]) * 1e3 for k in keep], lw=0.8, label=label)
+    for name, rest, label in (("v(out1)", "v(xchan.vrest1)", "out1 - VREST1"), ("v(out2)", "v(xchan.vrest2)", "out2 - VREST2")):
+        top.plot(time, [(waves[name][k] - waves[rest][k]) * 1e3 for k in keep], lw=0.8, label=label)
     for level in (-5, 5):
         top.axhline(level, color="k", ls=":", lw=0.8)
     top.set_ylim(-20, 20)
