@@ -135,42 +135,39 @@ offset), in uV, from the CI command on commit 6b63062.
 | 12 | 1691.5 | 1694.0 | held | 1209.3 | 1209.8 | held | 1700.6 | 1704.7 | held |
 | 15 | 2085.5 | 2081.7 | held | 1488.2 | 1487.9 | held | 2095.0 | 2094.7 | held |
 
-The curve and the table below predate revision 3 and come from the revision 2 circuit. At these four codes its
-model thresholds lie within 0.1% of the figures above.
-
 ![Threshold against code](img/threshold.png)
 
-Thresholds in uV, just after a refresh, from the model at each corner without mismatch (`make plots` and `make
-records` on commit 15d159f), with the transistors' standard-triangle threshold at three codes.
+Thresholds in uV, just after a refresh, from the model at each corner without mismatch (`make records` on commit
+a3e6c57, and `make plots` on the same files), with the transistors' standard-triangle threshold at three codes.
 
 | code | specification, 2.8 V | tt | specification, 2.0 V | ss_cold | ff_hot | standard triangle, tt, model | standard triangle, tt, transistors |
 |---|---|---|---|---|---|---|---|
 | 0 | 132.6 | 126.6 | 94.7 | 92.1 | 127.0 | 213 | 216 |
-| 1 | 265.2 | 257.0 | 189.4 | 185.4 | 258.2 | 433 |  |
+| 1 | 265.2 | 257.0 | 189.4 | 185.4 | 258.1 | 433 |  |
 | 2 | 397.7 | 387.4 | 284.1 | 278.6 | 389.3 | 653 |  |
-| 3 | 530.3 | 517.9 | 378.8 | 371.7 | 520.5 | 872 |  |
-| 4 | 662.9 | 648.3 | 473.5 | 464.7 | 651.6 | 1092 |  |
-| 5 | 795.5 | 778.7 | 568.2 | 557.7 | 782.8 | 1312 |  |
-| 6 | 928.0 | 909.1 | 662.9 | 650.7 | 913.9 | 1531 |  |
-| 7 | 1060.6 | 1039.5 | 757.6 | 743.7 | 1045.0 | 1751 | 1773 |
-| 8 | 1193.2 | 1169.9 | 852.3 | 836.7 | 1176.2 | 1971 |  |
-| 9 | 1325.8 | 1300.3 | 947.0 | 929.9 | 1307.3 | 2190 |  |
+| 3 | 530.3 | 517.9 | 378.8 | 371.7 | 520.4 | 872 |  |
+| 4 | 662.9 | 648.3 | 473.5 | 464.7 | 651.5 | 1092 |  |
+| 5 | 795.5 | 778.7 | 568.2 | 557.7 | 782.7 | 1312 |  |
+| 6 | 928.0 | 909.1 | 662.9 | 650.7 | 913.8 | 1531 |  |
+| 7 | 1060.6 | 1039.5 | 757.6 | 743.7 | 1045.0 | 1751 | 1729 |
+| 8 | 1193.2 | 1169.9 | 852.3 | 836.7 | 1176.1 | 1971 |  |
+| 9 | 1325.8 | 1300.3 | 947.0 | 929.9 | 1307.2 | 2190 |  |
 | 10 | 1458.3 | 1430.7 | 1041.7 | 1023.1 | 1438.4 | 2410 |  |
-| 11 | 1590.9 | 1561.1 | 1136.4 | 1116.2 | 1569.6 | 2630 |  |
-| 12 | 1723.5 | 1691.5 | 1231.1 | 1209.3 | 1700.7 | 2850 |  |
-| 13 | 1856.1 | 1822.2 | 1325.8 | 1302.3 | 1831.9 | 3070 |  |
-| 14 | 1988.6 | 1953.8 | 1420.5 | 1395.3 | 1963.1 | 3291 |  |
-| 15 | 2121.2 | 2085.5 | 1515.2 | 1488.3 | 2095.1 | 3513 | 3469 |
+| 11 | 1590.9 | 1561.1 | 1136.4 | 1116.2 | 1569.5 | 2630 |  |
+| 12 | 1723.5 | 1691.5 | 1231.1 | 1209.3 | 1700.6 | 2849 |  |
+| 13 | 1856.1 | 1822.2 | 1325.8 | 1302.3 | 1831.8 | 3070 |  |
+| 14 | 1988.6 | 1953.8 | 1420.5 | 1395.3 | 1963.0 | 3291 |  |
+| 15 | 2121.2 | 2085.5 | 1515.2 | 1488.2 | 2095.0 | 3513 | 3469 |
 
-The transistor figures come from one whole-circuit run at each code with a staircase of standard triangles from 0.85
-to 1.15 of the model's threshold in steps of 2.5%; the figure lies midway between the last step missed and the first
+The transistor figures come from one whole-circuit run at each code with a staircase of standard triangles from 0.9
+to 1.1 of the model's threshold in steps of 2.5%; the figure lies midway between the last step missed and the first
 detected, so it is known to 1.25%.
 
 ## Noise
 
 The electrode-referred noise comes from the network's resistors and both OTAs, each OTA's input noise taken from
 .noise of the OTA alone. The model gives 8.77 uVrms from 70 to 200 Hz at tt, 8.39 at ss_cold and 9.93 at ff_hot, and
-the densities below (`make records` on commit 15d159f); the noise bench's .noise of the whole network is in the
+the densities below (`make records` on commit a3e6c57); the noise bench's .noise of the whole network is in the
 results.
 
 | frequency (Hz) | tt (nV/sqrt(Hz)) | ss_cold | ff_hot |
@@ -215,7 +212,7 @@ bench; the reset switches, DAC, comparator and level shifters from their schemat
 
 The OTA figures are printed by the ota_loop bench, the transistor gain and edges by the noise bench and the
 thresholds by the agreement bench, in the same run; the model's gain and edges come from `make records` on commit
-15d159f.
+a3e6c57.
 
 ## Results
 
@@ -308,16 +305,16 @@ bench) and from the model.
 
 The channel bench at tt: a 5 mV battery step and a 1.0 mV triangle at code 0, a power-down, then two 1.0 mV and two
 6.4 mV triangles at code 15. The refresh under hold about 70 ms after the first 6.4 mV detect shows as a pulse of VTH
-and VREST.
+and VREST2.
 
-Every curve is drawn by `make plots` (scripts/plots.py) on commit 15d159f; the wake-up curve was redrawn from that run's waveforms by scripts/plots.py of commit 11ea164, which plots each output against VREST.
+Every curve is drawn by `make plots` (scripts/plots.py) on commit a3e6c57, from runs at tt (the model at every corner); the wake-up curve plots each OTA output against its own rest plate.
 
 ![OTA layout](img/ota_layout.png)
 
 The OTA core, 91 by 72 um (6505 um2), drawn by layout/ota.py: the input pair in ABBA with dummies in its own n-well on
 the tail (middle), Cc at its right, the first-stage load stacks in common centroid (bottom left), the class AB
 mirrors (top and bottom right) and the zero resistor along the bottom edge. The bias block (824 um2) is drawn by
-layout/bias.py. Both pass DRC in KLayout and Magic and match their schematics in netgen (CI on commit 11ea164).
+layout/bias.py. Both pass DRC in KLayout and Magic and match their schematics in netgen (CI on commit 6b63062).
 
 ## Limitations
 
