@@ -82,8 +82,8 @@ its level through this blind window of about 9.3 ms and follows cmp again after 
 ## Interface rules
 
 - pd must be high while VDDL comes up, because the sequencer is defined only once pd has cleared it.
-- At the first power-up C1 is empty. Detect is not valid until it has settled, which took 295 ms at tt, 252 ms at ss_cold and 291 ms at ff_hot
-  after the first release of pd, the last edge of detect in `make first-power-up` with the circuit files of commit 3292fe2.
+- At the first power-up C1 is empty. Detect is not valid until it has settled, which took 245 ms at tt, 206 ms at ss_cold and 240 ms at ff_hot
+  after the first release of pd, the last edge of detect in `make first-power-up` on commit 97ad2ce.
   We advise 500 ms. The controller must ignore detect for that long after the first
   release of pd; no detect rose after it in the rest of each run.
 - A refresh while active blinds the channel for about 9.3 ms, ending about 75 ms after detect falls, which lies in

@@ -290,6 +290,12 @@ later. ready rose 9.2 ms after the release at every corner. The first run at ff_
 40 minutes while the CI run and the two other corners shared the machine; the figure above is from a second run of
 the same deck, started on its own.
 
+- **Revision 3.** `make first-power-up` on commit 97ad2ce (the circuit files of revision 3) gave one false detect at
+  each corner as before; its last edge fell 244.6 ms after the release of pd at tt, 206.2 ms at ss_cold and 240.3 ms
+  at ff_hot, and no detect rose in the 2.35 s after it, which held the forced refresh. ready rose 9.2 ms after the
+  release at every corner, and at the end vrest1 and vrest2 sat at 0.701 and 0.706 V at tt (a quarter of 2.8 V is
+  0.700). The three corners ran side by side in 782 s.
+
 ## CI
 
 The CI command (`make test`: the model's unit tests, `signoff run` of signoff/swellsense.toml and signoff/ota.toml,
@@ -346,3 +352,9 @@ table is the one in the README. The revision 2 files alone had given the same fi
   f01f0da), rest_step in its fourth digit, wake_mismatch 3.28 mV (from 3.31 in `signoff sim` on
   4832910) and active_current 300.8 nA (from 300.5). No sine bracket failed, and two of the twelve transistor
   thresholds moved by 0.1 uV.
+## Revision 3: runs outside CI
+
+- **The long staircases lacked the clamp.** `make plots` stopped at its staircases at codes 7 and 15: their bench
+  entries in long/swellsense_long.toml listed the cells of revision 2, so the netlist had no clamp and the stages
+  deck failed (unknown subckt xclamp). No CI row uses them, so CI had not seen it. Fix: the clamp is in both lists
+  (commit a3e6c57), and the curves and model records are redrawn on that commit.
