@@ -352,6 +352,7 @@ table is the one in the README. The revision 2 files alone had given the same fi
   f01f0da), rest_step in its fourth digit, wake_mismatch 3.28 mV (from 3.31 in `signoff sim` on
   4832910) and active_current 300.8 nA (from 300.5). No sine bracket failed, and two of the twelve transistor
   thresholds moved by 0.1 uV.
+
 ## Revision 3: runs outside CI
 
 - **The long staircases lacked the clamp.** `make plots` stopped at its staircases at codes 7 and 15: their bench
