@@ -34,7 +34,10 @@ swellsense and for ota.
 CI time, a benchmark figure of that run and not a timed test: 15 min 57 s of wall time on this 8-core machine, against
 an aim of 20 minutes. The sign-off of swellsense ran up to 8 ngspice runs side by side; its longest deck was the refresh
 bench, 416 to 431 s of ngspice at each corner, since the sequencer forces its refresh 2 s after the last one and the
-deck needs 2.15 s of whole-circuit time. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+deck needs 2.15 s of whole-circuit time. A second clean-clone run, on commit b01126c (only docs, curves, the plot
+script, the long runs' configuration and the open list differ from 6b63062), took 14 min 10 s from 21:11 to 21:26 UTC and ended
+SIGNOFF PASS for both, with the refresh bench at 336 to 351 s. Only a last line of SIGNOFF PASS from `signoff run` is
+signed off.
 
 ## Set-up
 
