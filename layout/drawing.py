@@ -231,6 +231,37 @@ def extent_of(strips):
     return sum((strip.box for strip in strips[1:]), strips[0].box)
 
 
+# PASSIVES
+def xhigh_resistor(length):
+    """A res_xhigh_po_0p35 body of length um, drawn as the kit's generator draws it: 2 um contact slots at each end."""
+    group = Group()
+    drawing, terminals = group.drawing, group.terminals
+    body = nm(length)
+    drawing.rect("poly", -2080, -175, body + 2080, 175)
+    drawing.rect("polyres", 0, -175, body, 175)
+    for name, start in (("left", -2000), ("right", body)):
+        drawing.rect("licon", start, -95, start + 2000, 95)
+        drawing.rect("li", start - 80, -175, start + 2080, 175)
+        drawing.cuts("mcon", db.Box(start, -85, start + 2000, 85))
+        terminals[name] = drawing.rect("met1", start - 50, -BAR // 2, start + 2050, BAR // 2).center()
+    drawing.rect("npc", -2175, -270, body + 2175, 270)
+    drawing.rect("urpm", -2280, -635, body + 2280, 635)
+    drawing.rect("psdm", -2355, -950, body + 2355, 950)
+    return group
+
+
+def mim(side):
+    """A square cap_mim_m3_1 of side um: met3 bottom plate and capm, the top plate met4 on a via3 array over the whole capm."""
+    group = Group()
+    drawing, terminals = group.drawing, group.terminals
+    size = nm(side)
+    drawing.rect("capm", 0, 0, size, size)
+    terminals["bottom"] = drawing.rect("met3", -200, -200, size + 200, size + 200)
+    drawing.cuts("via3", db.Box(400, 400, size - 400, size - 400), size=200, pitch=400)
+    terminals["top"] = drawing.rect("met4", 195, 195, size - 195, size - 195)
+    return group
+
+
 # DERIVED LAYERS
 def finish(drawing):
     shapes = drawing.shapes

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from drawing import (BAR, CONTACTED, RING_GAP, TAP, WELL_OVERLAP, WIDE, Gate, Group, Strip, diode, draw_cell,
-                     extent_of, nm, ring, to_ring, units)
+                     extent_of, mim, nm, ring, to_ring, units, xhigh_resistor)
 
 
 # SUPPLY ROW
@@ -292,46 +292,15 @@ def clamps(drains):
     return group
 
 
-# COMPENSATION
-def zero_resistor():
-    """Drawn as the kit's generator draws a res_xhigh_po_0p35: 2 um contact slots at each end of the body."""
-    group = Group()
-    drawing, terminals = group.drawing, group.terminals
-    body = nm(80)
-    drawing.rect("poly", -2080, -175, body + 2080, 175)
-    drawing.rect("polyres", 0, -175, body, 175)
-    for name, start in (("left", -2000), ("right", body)):
-        drawing.rect("licon", start, -95, start + 2000, 95)
-        drawing.rect("li", start - 80, -175, start + 2080, 175)
-        drawing.cuts("mcon", db.Box(start, -85, start + 2000, 85))
-        terminals[name] = drawing.rect("met1", start - 50, -BAR // 2, start + 2050, BAR // 2).center()
-    drawing.rect("npc", -2175, -270, body + 2175, 270)
-    drawing.rect("urpm", -2280, -635, body + 2280, 635)
-    drawing.rect("psdm", -2355, -950, body + 2355, 950)
-    return group
-
-
-def miller_capacitor():
-    """met3 bottom plate and capm; the top plate is met4, on a via3 array over the whole capm as the kit draws it."""
-    group = Group()
-    drawing, terminals = group.drawing, group.terminals
-    side = nm(17)
-    drawing.rect("capm", 0, 0, side, side)
-    terminals["bottom"] = drawing.rect("met3", -200, -200, side + 200, side + 200)
-    drawing.cuts("via3", db.Box(400, 400, side - 400, side - 400), size=200, pitch=400)
-    terminals["top"] = drawing.rect("met4", 195, 195, side - 195, side - 195)
-    return group
-
-
 # TOP LEVEL
 def build(drawing):
-    resistor = zero_resistor().place(drawing, 2355, 1000)
+    resistor = xhigh_resistor(80).place(drawing, 2355, 1000)
     first_load = load().place(drawing, 2010, 5660)
     second = driver().place(drawing, 49750, 7670)
     clamp = clamps(["vi", "tail", "mirror"]).place(drawing, 47510, 27400)
     pair = input_pair().place(drawing, 12840, 37235)
     supply = supply_row().place(drawing, 1340, 63250)
-    miller = miller_capacitor().place(drawing, 69500, 38000)
+    miller = mim(17).place(drawing, 69500, 38000)
 
     # vi
     trunk, track = 66000, first_load["vi"].y
