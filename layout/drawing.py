@@ -153,11 +153,7 @@ class Strip:
         self.box = db.Box(self.x0, low, self.x1, high)
 
     def _contacts(self, drawing, x0, x1):
-        centre = (x0 + x1) // 2
-        column = drawing.cuts("licon", db.Box(centre - CUT // 2, self.y0 + DIFF_ENCLOSURE, centre + CUT // 2, self.y1 - DIFF_ENCLOSURE))
-        drawing.cuts("mcon", column)
-        drawing.rect("li", column.left, column.bottom - 100, column.right, column.top + 100)
-        return drawing.rect("met1", centre - BAR // 2, column.bottom - 100, centre + BAR // 2, column.top + 100)
+        return contact_column(drawing, (x0 + x1) // 2, self.y0, self.y1)
 
     def _gate(self, drawing, x0, x1, gate):
         kind = self.kind
@@ -185,6 +181,14 @@ class Strip:
         for strap in self.straps:
             drawing.rect("met1", strap.left, min(strap.bottom, level), strap.right, max(strap.top, level))
         drawing.rect("met1", self.straps[0].left, bar.bottom, self.straps[-1].right, bar.top)
+
+
+def contact_column(drawing, centre, y0, y1):
+    """licon and mcon up a source or drain region from y0 to y1, with its li and met1 strap."""
+    column = drawing.cuts("licon", db.Box(centre - CUT // 2, y0 + DIFF_ENCLOSURE, centre + CUT // 2, y1 - DIFF_ENCLOSURE))
+    drawing.cuts("mcon", column)
+    drawing.rect("li", column.left, column.bottom - 100, column.right, column.top + 100)
+    return drawing.rect("met1", centre - BAR // 2, column.bottom - 100, centre + BAR // 2, column.top + 100)
 
 
 def diode(drawing, strap, head):
@@ -250,15 +254,16 @@ def xhigh_resistor(length):
     return group
 
 
-def mim(side):
-    """A square cap_mim_m3_1 of side um: met3 bottom plate and capm, the top plate met4 on a via3 array over the whole capm."""
+def mim(width, length=None):
+    """A cap_mim_m3_1 of width by length um (square if no length): met3 bottom plate and capm, the top plate met4 on a
+    via3 array over the whole capm."""
     group = Group()
     drawing, terminals = group.drawing, group.terminals
-    size = nm(side)
-    drawing.rect("capm", 0, 0, size, size)
-    terminals["bottom"] = drawing.rect("met3", -200, -200, size + 200, size + 200)
-    drawing.cuts("via3", db.Box(400, 400, size - 400, size - 400), size=200, pitch=400)
-    terminals["top"] = drawing.rect("met4", 195, 195, size - 195, size - 195)
+    across, up = nm(width), nm(length if length is not None else width)
+    drawing.rect("capm", 0, 0, across, up)
+    terminals["bottom"] = drawing.rect("met3", -200, -200, across + 200, up + 200)
+    drawing.cuts("via3", db.Box(400, 400, across - 400, up - 400), size=200, pitch=400)
+    terminals["top"] = drawing.rect("met4", 195, 195, across - 195, up - 195)
     return group
 
 

@@ -1,20 +1,20 @@
 .subckt dac vbat vss vrest1 vrest2 vth rst_b tie tie_b set_b t4_b t3_b t2_b t1_b t0_b
 
 * TOP-PLATE SWITCHES
-* Minimum drains on every plate, since their junction leakage droops the held levels.
+* Minimum drains on every plate, since their junction leakage droops the held levels. Areas are as drawn, with a
+* contacted region 0.45 um long.
 * vrest1 has no tie NMOS to take back a PMOS drain's off current, so its reset switch is a stack of two.
-xrst1 vrest1 rst_b reset1 vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; minimum drain on vrest1
-xrst1s reset1 rst_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; stacked, cuts the off current to about a third of one L=2 device
-xrst vth rst_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42        ; minimum drain on vth, L=2 for a few fA off at ff and 70 C; vrest2 is reset through the tie
-xtien vrest2 tie vth vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; minimum drain on vrest2, passes the quarter-rail level
-xtiep vrest2 tie_b vth vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; minimum drain on vrest2, passes vbat during the reset
+xrst1 vrest1 rst_b reset1 vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.189 as=0.0945 pd=1.74 ps=0.87   ; minimum drain on vrest1
+xrst1s reset1 rst_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.0945 as=0.189 pd=0.87 ps=1.74   ; stacked, cuts the off current to about a third of one L=2 device
+xrst vth rst_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.189 as=0.189 pd=1.74 ps=1.74        ; minimum drain on vth, L=2 for a few fA off at ff and 70 C; vrest2 is reset through the tie
+xtien vrest2 tie vth vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.189 as=0.189 pd=1.74 ps=1.74      ; minimum drain on vrest2, passes the quarter-rail level
 
 * LEAKAGE BALANCE
-* The tie's NMOS drain leaks about 16 fA out of vrest2 and vth at ff and 70 C, twenty times what a PMOS drain of
-* the same size returns from the n-well at VBAT. Each of these PMOS has every terminal on its plate, so it adds
-* only a p+ junction to the n-well, sized to return what the plate loses. vrest1 has no NMOS drain and needs none.
-xbalr vrest2 vrest2 vrest2 vbat sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; returns the tie's loss on vrest2
-xbalt vth vth vth vbat sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58          ; on vth, where rst's PMOS already returns part
+* The tie's NMOS drain leaks about 25 fA out of vrest2 and vth at ff and 70 C, twenty times what a PMOS drain of
+* the same size returns from the n-well at VBAT. The tie PMOS's drain and source regions are therefore widened into
+* p+ pads, 2.4 by 2.65 um on vrest2 and 1.5 by 3.25 um on vth, whose junctions to the n-well return what each plate
+* loses. vrest1 has no NMOS drain and needs none.
+xtiep vrest2 tie_b vth vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=6.549 as=5.064 pd=11 ps=10.4   ; minimum gate, passes vbat during the reset
 
 * BOTTOM-PLATE DRIVERS
 xpset1 set1 set_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; charges 25 pF in about 1 us; alike for every group
@@ -43,8 +43,8 @@ xa2 vrest1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and le
 xa3 vrest1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
 xa4 vrest1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
 xa5 vrest1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xa6 vrest1 vss sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 ; trim unit, held part
-xa7 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1 ; trim unit, switched part
+xa6 vrest1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=16.6 ; trim unit, held part
+xa7 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=5.51 ; trim unit, switched part
 xa8 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
 xa9 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
 xa10 vrest1 set1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
@@ -80,8 +80,8 @@ xb2 vrest2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and le
 xb3 vrest2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
 xb4 vrest2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
 xb5 vrest2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit: kT/C and leakage droop
-xb6 vrest2 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; trim unit, held part
-xb7 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; trim unit, switched part
+xb6 vrest2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=11.09 ; trim unit, held part
+xb7 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=11.09 ; trim unit, switched part
 xb8 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
 xb9 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
 xb10 vrest2 set2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
