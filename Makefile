@@ -1,9 +1,10 @@
 CONFIG := signoff/swellsense.toml
-CONFIGS := signoff/swellsense.toml signoff/ota.toml
+CONFIGS := signoff/swellsense.toml signoff/ota.toml signoff/comparator.toml signoff/dac.toml signoff/clamp.toml
 VVP := build/rtl/sequencer.vvp
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl rtl-bench rtl-test flow model-test layout layout-png channel plots records test crossings first-power-up clean
+.PHONY: all rtl rtl-bench rtl-test flow model-test layout layout-png channel plots records test crossings first-power-up \
+	offset-samples large-beats clean
 
 all: rtl
 
@@ -36,12 +37,13 @@ model-test:
 	python3 -m pytest -q tests/model
 
 # LAYOUTS
+BLOCKS := ota bias comparator dac clamp
+
 layout:
-	$(PYTHON_EXE) layout/ota.py build/layout/ota.gds
-	$(PYTHON_EXE) layout/bias.py build/layout/bias.gds
+	for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py build/layout/$$block.gds || exit 1; done
 
 layout-png: layout
-	$(PYTHON_EXE) layout/ota_png.py build/layout/ota.gds doc/img/ota_layout.png
+	for block in $(BLOCKS); do $(PYTHON_EXE) layout/render.py build/layout/$$block.gds doc/img/$${block}_layout.png || exit 1; done
 
 # CHANNEL AT THE TYPICAL CORNER
 channel: rtl layout
@@ -66,6 +68,24 @@ first-power-up: rtl layout
 	for corner in tt ss_cold ff_hot; do echo $$corner; done | \
 	  xargs -P 3 -I CORNER sh -c 'signoff sim $(LONG) first_power_up --corner CORNER --out build/long/first_power_up.CORNER > build/long/first_power_up.CORNER.log 2>&1'
 	cat build/long/first_power_up.*.log | grep "^first_power_up"
+
+# The drawn comparator's offset from 300 mismatch samples at ss_cold and level 24, since the row's 30 samples know
+# a sigma only to about 25%.
+offset-samples: layout
+	mkdir -p build/long
+	signoff sim signoff/comparator.toml cmp_offset --corner ss_cold --at level=24 --samples 300 \
+	  --out build/long/offset_samples > build/long/offset_samples.log 2>&1
+	grep "^row" build/long/offset_samples.log
+
+# One large standard triangle at code 0 (5, 20 and -20 mV) at three corners: its detect edges and the last one's time.
+LARGE_BEATS := 5 20 -20
+
+large-beats: rtl layout
+	mkdir -p build/long
+	for corner in tt ss_cold ff_hot; do for amp in $(LARGE_BEATS); do echo $$corner $$amp; done; done | \
+	  xargs -P 8 -n 2 sh -c 'signoff sim $(LONG) large_beat --corner $$0 --at amp=$$1 --out build/long/large_beat.$$0.$$1 \
+	  > build/long/large_beat.$$0.$$1.log 2>&1'
+	grep -h "^large_beat" build/long/large_beat.*.log
 
 # MODEL RECORDS
 # The threshold of every code and the noise spectrum at each corner, into doc/model_records.md.

@@ -255,3 +255,51 @@ stage 2). Figures come from the CI command on commit 6b63062 unless another run 
        one core that signoff gives their command, the longest benches' rows come first, and decks with XSPICE devices
        keep ngspice's truncation-error factor of 7. .ci/run on a clean clone of commit 6b63062 took 15 min 57 s
        (README, Results); the longest deck is the refresh bench, 416 to 431 s at each corner
+
+Threshold path drawn
+--------------------
+
+The fourth round read the plan's Layout section and the locked rows of the comparator, the DAC and the clamp
+against the specification, the netlists and the sign-off tool's rules. The comparator, the DAC and the clamp are now
+drawn. Figures come from `signoff run` of each block's configuration and `signoff sim` on the drawn blocks during
+this work, on commit 4cc23a3 and after it, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 48
+
+   * - #
+     - Failing case
+     - Severity
+     - Covered by
+   * - 34
+     - A top-plate parasitic of the 6% once budgeted (about 1.9 pF) would put VTH at code 15 and ss_cold 0.86 of a
+       level low, beyond the DAC's half-level row.
+     - serious
+     - the DAC's levels row at codes 0 to 15 and every corner on the extracted DAC: at most 0.159 LSB (ff_hot); the
+       load on VTH outside its own units is about 49 fF, so the always-on unit keeps its size and no trim was
+       re-centred; rest1_level and rest2_level in the channel (Results)
+   * - 35
+     - A drawn comparator with a finger out of its centroid gives the same offset figure, since the kit's mismatch
+       has no gradient or well-proximity term, and 30 samples know a sigma to about 25%.
+     - serious
+     - each pair drawn as 4 + 4 fingers ABBA | BAAB from one list mirrored about the row's centre, with dummies at
+       both ends and the same lines over both halves (the layout picture in the datasheet was opened and read); the
+       offset row on the extracted comparator at levels 9, 16 and 24 and every corner, worst -9.88 mV at 3 sigma of 30
+       samples (tt, level 24); `make offset-samples`, 300 samples at ss_cold and level 24: -10.02 to 9.92 mV
+   * - 36
+     - The clamp's planned row, the margin at rest, could not fail; its own risk is the conducting state.
+     - serious
+     - stage2_clamped_margin in signoff/clamp.toml on the drawn clamp: 25.9, 35.7 and 23.95 deg at tt, ss_cold and
+       ff_hot; four attempts at more were made and none kept (design notes)
+   * - 37
+     - The DAC's 16 codes in one deck would run serially, and the comparator's configuration repeats the channel's
+       270 offset runs.
+     - minor
+     - each code is its own run (code under at); the repeated offset runs took 50 s in the comparator's sign-off;
+       CI wall time in the README
+   * - 38
+     - Three ringed arrays of 1 pF units fill most of the DAC's first area budget.
+     - minor
+     - neighbouring arrays share a dummy column; the DAC is 99640 um2 from LVS against 0.15 mm2, with the pitch at
+       23.74 by 23.95 um, which Magic's capm rules forced above the planned 23 um

@@ -2,8 +2,8 @@
 
     python3 scripts/results_table.py BUILD RUN
 
-BUILD is the build folder of that run (holding signoff/swellsense/spec/values.csv and signoff/ota/spec/values.csv)
-and RUN the words that name it in the datasheet. The table replaces the lines between the two markers in
+BUILD is the build folder of that run (holding signoff/NAME/spec/values.csv for the channel and for each drawn
+block's own configuration) and RUN the words that name it in the datasheet. The table replaces the lines between the two markers in
 doc/datasheet.md.
 """
 
@@ -18,23 +18,34 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 START = "<!-- results table: written by scripts/results_table.py -->"
 END = "<!-- end of results table -->"
 
-# Where a figure comes from, for rows that are not plain decks.
-SOURCES = {
-    "model_threshold": "model, from block decks (OTA and bias extracted)",
-    "model_threshold_nominal": "model, from block decks (OTA and bias extracted)",
-    "model_agreement": "model and whole circuit (OTA and bias extracted)",
-    "sine_brackets": "model and whole circuit (OTA and bias extracted)",
+BLOCKS = ["ota", "comparator", "dac", "clamp"]
+NAMES = {"ota": "OTA", "bias": "bias", "comparator": "comparator", "dac": "DAC", "clamp": "clamp", "reset": "reset",
+         "ls_up": "ls_up", "ls_down": "ls_down"}
+LOGIC = {
     "logic_bench": "RTL in Icarus",
     "logic_reset": "RTL in Icarus",
     "flow_slack_slow": "routed sequencer (OpenROAD)",
     "flow_slack_fast": "routed sequencer (OpenROAD)",
     "flow_violations": "routed sequencer (OpenROAD)",
 }
-NETLISTS = {
-    "configured": "OTA and bias extracted",
-    "schematic": "OTA and bias extracted, other blocks schematic",
-    "layout": "extracted layout",
-}
+MODEL = {"model_threshold": "model, from block decks", "model_threshold_nominal": "model, from block decks",
+         "model_agreement": "model and whole circuit", "sine_brackets": "model and whole circuit"}
+
+
+def listing(names):
+    names = [NAMES[name] for name in names]
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def netlist_words(config):
+    """What each netlist kind of signoff's values.csv means for this configuration's cells."""
+    setup = tomllib.loads(config.read_text())
+    cells = setup["library"]["cells"]
+    drawn = [entry["name"] for entry in setup.get("cell", []) if entry.get("layout")]
+    schematic = [name for name in cells if name not in drawn]
+    extracted = f"{listing(drawn)} extracted"
+    return {"configured": extracted, "layout": extracted,
+            "schematic": extracted + (f", {listing(schematic)} schematic" if schematic else "")}
 
 
 def rows(limits):
@@ -81,21 +92,30 @@ def cell(found):
 
 
 def table(build):
-    specs = rows(ROOT / "signoff" / "swellsense.limits.toml") + project_rows(ROOT / "signoff" / "swellsense.toml")
+    channel = ROOT / "signoff" / "swellsense.toml"
+    specs = rows(ROOT / "signoff" / "swellsense.limits.toml") + project_rows(channel)
     values, netlists = read_values(build / "signoff" / "swellsense" / "spec" / "values.csv")
-    ota_values, ota_netlists = read_values(build / "signoff" / "ota" / "spec" / "values.csv")
-    for spec in rows(ROOT / "signoff" / "ota.limits.toml"):
-        name = f"ota: {spec['name']}"
-        specs.append(dict(spec, name=name))
-        values[name] = ota_values[spec["name"]]
-        netlists[name] = ota_netlists.get(spec["name"], "")
+    words = {name: netlist_words(channel) for name in values}
+    for block in BLOCKS:
+        block_values, block_netlists = read_values(build / "signoff" / block / "spec" / "values.csv")
+        block_words = netlist_words(ROOT / "signoff" / f"{block}.toml")
+        for spec in rows(ROOT / "signoff" / f"{block}.limits.toml"):
+            name = f"{block}: {spec['name']}"
+            specs.append(dict(spec, name=name))
+            values[name] = block_values[spec["name"]]
+            netlists[name] = block_netlists.get(spec["name"], "")
+            words[name] = block_words
     lines = ["| row | figure | unit | " + " | ".join(CORNERS) + " | limit | source |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for spec in specs:
         name = spec["name"]
         if name not in values:
             raise SystemExit(f"the run has no figure for row {name}")
-        source = SOURCES.get(name) or NETLISTS.get(netlists.get(name, ""), netlists.get(name, ""))
+        source = words[name].get(netlists.get(name, ""), netlists.get(name, ""))
+        if name in LOGIC:
+            source = LOGIC[name]
+        elif name in MODEL:
+            source = f"{MODEL[name]} ({words[name]['configured']})"
         statistic = f", {spec['statistic']} of {spec['samples']} samples" if spec.get("samples") else ""
         cells = [cell(values[name].get(corner)) for corner in CORNERS]
         about = spec['about'].replace('|', '\\|')

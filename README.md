@@ -20,8 +20,8 @@ rests on a DAC plate of its own at a quarter of the supply, and a clamp keeps st
 ```
 
 The analog blocks are hand-written SPICE subcircuits in `spice/`, the sequencer is SystemVerilog in `rtl/`, the
-testbenches are plain ngspice decks in `benches/`, and the OTA core and the bias block are drawn by klayout.db
-scripts in `layout/`. The datasheet is `doc/datasheet.md`, and the failures met on the way are in
+testbenches are plain ngspice decks in `benches/`, and the OTA, the bias block, the comparator, the DAC and the
+clamp are drawn by klayout.db scripts in `layout/`; the reset switches and the level shifters are not drawn yet. The datasheet is `doc/datasheet.md`, and the failures met on the way are in
 `doc/design_notes.md`.
 
 ## Results
@@ -52,8 +52,8 @@ Build the sequencer and the layouts, and run the whole channel at the typical co
 
     make channel
 
-Run the tests (the model's unit tests, then every bench of both configurations at every corner of its rows, the
-planted faults, then the open list):
+Run the tests (the model's unit tests, then every bench of the channel's configuration and of each drawn block's own
+at every corner of its rows, the planted faults, then the open list):
 
     make test
 
@@ -66,4 +66,6 @@ Runs outside CI:
     make records          # the model's threshold of every code and noise spectrum at each corner, into doc/model_records.md
     make crossings        # each block's shortest bench at the crossings of the ranges, into build/long
     make first-power-up   # the first power-up from 0 V at three corners, into build/long
+    make offset-samples   # the drawn comparator's offset from 300 mismatch samples at ss_cold and level 24
+    make large-beats      # one 5, 20 or -20 mV standard triangle at code 0 at three corners: its detect edges
     make plots            # the datasheet's curves; needs matplotlib (pip install matplotlib)

@@ -359,3 +359,72 @@ table is the one in the README. The revision 2 files alone had given the same fi
   entries in long/swellsense_long.toml listed the cells of revision 2, so the netlist had no clamp and the stages
   deck failed (unknown subckt xclamp). No CI row uses them, so CI had not seen it. Fix: the clamp is in both lists
   (commit a3e6c57), and the curves and model records are redrawn on that commit.
+
+## Threshold path drawn
+
+The comparator, the DAC and the clamp are drawn by layout/comparator.py, layout/dac.py and layout/clamp.py. Figures
+below come from `signoff run` of each block's configuration or `signoff sim` of one bench on the drawn blocks,
+during the work on commit 4cc23a3 and after it, unless another run is named.
+
+- **The plan's DAC pitch breaks Magic's rules.** 22.2 um units at a 23 um pitch leave 0.8 um between capm shapes,
+  where KLayout asks 0.84 um (capm.2a) and Magic 1.34 um from a capm to any met3 that is not its own bottom plate.
+  Fix: 23.74 um across and 23.95 um down (the via2 tab under each unit sets the second). The DAC is 99640 um2, within
+  the 0.15 mm2 budget.
+- **The split trim units do not fit one site as squares.** xa6 and xa7 (19.2 and 11.1 um squares) and xb6 and xb7
+  (15.7 um squares) need more than one 23.74 um site with the capm spacing. Fix: each pair is two rectangles 22.2 um
+  wide stacked in one site (xa6 22.2 by 16.6, xa7 22.2 by 5.51, xb6 and xb7 22.2 by 11.09 um), each within 0.02% of
+  its old capacitance at typical by the kit's cap_mim_m3_1 model.
+- **Magic doubles the junction of a device with every terminal on one net.** With the leakage balance drawn as the
+  schematic had it (a PMOS with gate, source and drain on the plate), Magic gave xbalr ad = 2.7 um2 and as = 5.589
+  um2, the whole of vrest2's p+ diffusion once more, so the extracted plate carried 8.48 um2 of p+ where 5.59 are
+  drawn. vrest2 then rose 500.6 uV in one second at ff_hot against the row's 80 (sim droop ff_hot on the first
+  drawing). With that one device's area set back by hand in a copy of the netlist, the same bench gave 34.7 uV. A
+  second drawing with the balance as bare p+ regions joined to the plate by metal only lost their area altogether:
+  Magic gives a diffusion no area unless it belongs to a device's own source or drain. Fix: the balance is drawn as
+  p+ pads that widen the tie PMOS's own drain (vrest2) and source (vth) regions, and xbalr and xbalt are gone from the
+  schematic, which carries the pads in xtiep's ad and as. Three pad sizes, vrest2 then vth (width by height), at
+  ff_hot:
+  - 2.4 by 2.25 and 1.5 by 2.1 um: vrest2 -105.5 uV, VTH - vrest2 -92.7 uV in one second;
+  - 2.4 by 3.1 and 1.5 by 4.5 um: +109.3 and +101.8 uV;
+  - 2.4 by 2.65 and 1.5 by 3.25 um (kept): -4.4 and +2.3 uV, and 1.0 and -0.06 uV at tt.
+  vrest1, which has no balance, rises 61.1 uV at ff_hot (54 on the schematic), since its drawn reset drain is
+  0.189 um2, the helper's contacted region, against 0.12 in the old schematic.
+- **Magic counts met4 over met3 inside every MIM unit.** The extracted DAC has 42.6 fF between the top and bottom plate
+  of each 1 pF unit beside the cap_mim_m3_1 device itself (vth to t4 681.7 fF for 16 units), although the capm plate
+  lies between the two metals over the whole unit. Every unit reads about 4.3% larger, evenly, so the steps keep
+  their ratios and the step gain 32 Cu / (32 Cu + Cp) moves by about 0.0003. The load on vth itself, from its wiring,
+  the dummy ring and the switches, is about 49 fF, well under the 0.5 pF that the budget gives the drawn top plate.
+- **The comparator's symmetry, as drawn.** Each input pair is 4 + 4 fingers of 5/5 um in two strips ordered ABBA |
+  BAAB with a dummy at each end, the right strip the left's image through the row's centre. The extracted wiring is
+  35.10 fF on inp and 35.10 fF on inm. What is not exactly alike: the inp trunk is 90 nm longer than inm's, since the
+  drawing helper's gate contacts sit 275 nm from an nfet and 320 nm from a pfet, and inm's exit crosses three met3
+  lanes (tp, dn2, dn1) at right angles where inp's crosses none.
+- **The drawn comparator's offset.** On the extracted comparator driven by the extracted OTA 2, 3 sigma of 30
+  samples reads -9.88 to 6.28 mV at tt, -9.23 to 8.92 mV at ss_cold and -9.24 to 2.87 mV at ff_hot at level 24, and
+  at most 9.79 mV at any level (sim cmp_offset of signoff/comparator.toml). `make offset-samples` ran 300 samples at
+  ss_cold and level 24: -10.02 to 9.92 mV at 3 sigma, a sigma of 3.32 mV. Magic renumbers the devices, so these are
+  new draws and not the schematic's samples.
+- **Clamp: four attempts at a higher clamped margin, none kept.** The drawn clamp gives 25.9, 35.7 and 23.95 deg at
+  tt, ss_cold and ff_hot (stage2_loop). Each attempt was simulated on the clamp's schematic with the OTA and bias
+  extracted; the figures are stage2_loop's margin, out2 and clamp current at tt, ss_cold and ff_hot.
+  - A1, replica of 16 units of 0.5/4, fingers 16/4, eleven 1.25 MOhm segments: 32.9, 37.0, 26.2 deg; out2 0.089,
+    0.106, 0.136 V. clamp_check at ss_cold was voided by ngspice errors, and at ss_cold the channel conductance at
+    rest took 3.3% off stage 2's small-signal gain.
+  - A2, replica of 8 units, fingers 16/4, eight segments of l = 234 um (13.8 MOhm): 33.7, 39.5, 28.0 deg; out2
+    0.052, 0.074, 0.095 V. clamp_check's held operating point at tt converged to a false point (out2 at 3.88 V), and
+    its I-V sweep at ss_cold ended in errors; 0.52% of gain lost at rest at ss_cold.
+  - A3, the replica as built, eight fingers of 16/4, eight segments of l = 219 um (12.9 MOhm): 30.7, 36.6, 25.2 deg,
+    with errors in clamp_check's held point and sweep at ss_cold.
+  - A4, A2 with eleven 170 um segments: 33.7, 39.4, 28.0 deg, every clamp row met where it was measured, but the I-V
+    sweep at ss_cold ended in errors, which voids every clamp row at that corner.
+  The resistor model overflows ("out of range for ^") on the chain's inner nodes once its current changes, and the
+  baseline already shows singular-matrix warnings there at ss_cold. A clamp whose rows cannot all be measured is not
+  kept, so the built clamp stays, with 24.0 deg against the row's 20. clamp_leakage sees only junction leakage, since
+  in2 and out2 meet at rest, so the gain that a higher gate bias costs is found only from stage2_sine at a small
+  drive against the clamp removed (-0.05% as built).
+- **A block configuration fails its row while a bench needs an undrawn block.** In signoff/comparator.toml and
+  signoff/dac.toml, the spec item reads "ls_down has no layout yet; met on the schematic" (and "ls_up, reset") and
+  fails, though lvs, drc and pex only note the undrawn cells. cmp_offset loads the comparator's output with ls_down,
+  and dac_levels drives the DAC through ls_up with the OTAs' gate loads biased through the reset switches. Both rows
+  stay in signoff/pending until those blocks are drawn; signoff/clamp.toml, whose bench needs only drawn blocks,
+  ends SIGNOFF PASS.
