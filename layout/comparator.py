@@ -7,9 +7,10 @@ FINGER = 5  # pair fingers, um
 STRIP_GAP = 600
 DRAIN_OFFSET = 1200  # drain lines above and below the source line
 SWAP = {"a": "b", "b": "a"}
-PAD = 500  # met3 joining via2 pads
+PAD = 500  # lines as wide as the via2 and via3 pads
 LANE = 4400  # beside the pair rows, for the verticals of each side
 TRACK = 1000  # lane and channel pitch
+THIN = 300  # met4 minimum, for o1
 
 
 # INPUT PAIR ROW
@@ -72,10 +73,10 @@ def pair_row(kind, sides, source, body):
 
 
 # UNIT COLUMNS
-def unit_column(kind, lower, mirror, nets, lines):
+def unit_column(kind, lower, mirror, nets, lines, raised=()):
     """Units of one size stacked from the bottom as lower, then lower reversed with each role exchanged for its
     mirror, between two dummies. Gate lines run over the whole column, and each other net joins its straps with one
-    line, which the top level leaves sideways."""
+    line, which the top level leaves sideways. The lines of the raised nets are on met4."""
     group = Group()
     drawing, terminals = group.drawing, group.terminals
     supply = "vss" if kind == "n" else "vbat"
@@ -117,7 +118,12 @@ def unit_column(kind, lower, mirror, nets, lines):
     # Strap lines
     for net, points in straps.items():
         low, high = points[0], points[-1]
-        drawing.wire("met2", [(low.x, low.y), (high.x, high.y)])
+        if net in raised:
+            for point in points:
+                drawing.stack(point.x, point.y, "met2", "met4")
+            drawing.wire("met4", [(low.x, low.y), (high.x, high.y)], THIN)
+        else:
+            drawing.wire("met2", [(low.x, low.y), (high.x, high.y)])
         terminals[net], terminals[net + "_top"] = low, high
     terminals["outer"] = outer
     return group
@@ -128,7 +134,7 @@ def nmos_column():
             "d": ("vss", "dp1", "o1"), "x": ("vss", "dp2", "cx"), "e": ("vss", "cn", "o1")}
     mirror = {"a": "b", "d": "x", "c": "e"}
     mirror.update({value: key for key, value in mirror.items()})
-    return unit_column("n", ["a", "d", "a", "a", "d", "a", "c", "e", "e"], mirror, nets, ["dp1", "dp2", "cn"])
+    return unit_column("n", ["a", "d", "a", "a", "d", "a", "c", "e", "e"], mirror, nets, ["dp1", "dp2", "cn"], ["o1"])
 
 
 def pmos_column():
@@ -137,7 +143,7 @@ def pmos_column():
             "ou3": ("o1", "cx", "vbat"), "cp2": ("cn", "dn2", "cp"), "pd2": ("vbat", "dn2", "dn2"), "cp1": ("vbat", "dn2", "cp")}
     mirror = {"ou1": "cp1", "pd1": "pd2", "ou2": "cp2", "cpd": "ou3"}
     mirror.update({value: key for key, value in mirror.items()})
-    return unit_column("p", ["ou1", "pd1", "ou2", "cpd"], mirror, nets, ["cx", "dn1", "dn2"])
+    return unit_column("p", ["ou1", "pd1", "ou2", "cpd"], mirror, nets, ["cx", "dn1", "dn2"], ["o1"])
 
 
 # TAILS, CLAMPS AND INVERTERS
@@ -206,11 +212,11 @@ def small_devices():
     drawing.wire("met2", [(start.x, nmos_outer.bottom), (start.x, end.y), (end.x, end.y)])
     terminals["out"] = db.Point(start.x, nmos_outer.bottom)
 
-    # o1 taps, reached from above
-    taps = [clamps.straps[2].center(), inverter.heads[0].center(), switches.heads[2].center()]
-    for number, tap in enumerate(taps):
-        drawing.via(1, tap.x, tap.y)
-        terminals[f"o1_{number}"] = tap
+    # o1 taps, up to met4
+    taps = {"o1_clamp": clamps.straps[2].center(), "o1_inverter": inverter.heads[0].center(), "o1_switch": switches.heads[2].center()}
+    for name, tap in taps.items():
+        drawing.stack(tap.x, tap.y, "met1", "met4")
+        terminals[name] = tap
 
     # tp above the devices
     tp_level = o2_level + 1200
@@ -250,7 +256,9 @@ def build(drawing):
     well = small.terminals["pmos_outer"].enlarged(WELL_OVERLAP, WELL_OVERLAP)
     left = small.terminals["nmos_outer"].left
     middle = (nmos["outer"].right + pmos["outer"].left - WELL_OVERLAP) // 2
-    devices = small.place(drawing, middle - (left + well.right) // 2, -well.bottom)
+    # The small devices sit up in the middle, so that the o1 link passes straight over their taps. The inverter's
+    # tap is level with the foot of the PMOS o1 line.
+    devices = small.place(drawing, middle - (left + well.right) // 2, pmos["o1"].y - small.terminals["o1_inverter"].y)
     levels = [top + TRACK * (number + 1) for number in range(2)]
     outer = nmos_pair.terminals["outer"]
     lower = nmos_pair.place(drawing, LANE + WELL_OVERLAP - outer.left, levels[-1] + TRACK - outer.bottom)
@@ -313,12 +321,22 @@ def build(drawing):
         drawing.via(2, x, start.y)
         drawing.wire("met3", [(x, start.y), (x, end.y), (end.x, end.y)], PAD)
 
-    # o1
-    level = max(nmos["o1"].y, pmos["o1"].y, devices["pmos_outer"].top + 1500)
-    drawing.wire("met2", [(nmos["o1"].x, level), (pmos["o1"].x, level)])
-    for number in range(3):
-        tap = devices[f"o1_{number}"]
-        drawing.wire("met2", [(tap.x, tap.y), (tap.x, level)])
+    # o1 on met4
+    # o1 is the high-impedance output of the first stage, where every femtofarad adds to the delay, so its link is
+    # the shortest one between the two column lines.
+    level = devices["o1_inverter"].y
+    assert nmos["o1"].y < level < nmos["o1_top"].y and level == pmos["o1"].y
+    drawing.wire("met4", [(nmos["o1"].x, level), (pmos["o1"].x, level)], THIN)
+    for name in ("o1_clamp", "o1_switch"):
+        tap = devices[name]
+        drawing.wire("met4", [(tap.x, level), (tap.x, tap.y)], PAD)
+
+    # Ports down to the lower edge
+    edge = nmos["outer"].bottom + BAR // 2
+    for name in ("out", "vbp", "vbn", "pd", "pd_b"):
+        start = devices[name]
+        drawing.wire("met2", [(start.x, start.y), (start.x, edge)])
+        devices[name] = db.Point(start.x, edge)
 
     # Supply rings
     column, pair, side = nmos["outer"], lower["outer"], devices["nmos_outer"]

@@ -1,4 +1,5 @@
-* Estimated wire loads of the top level, for schematic runs only. Pin nets carry a pad's share.
+* Estimated wire loads of the nets between blocks; the wiring inside each drawn block comes from its extraction.
+* Pin nets carry a pad's share.
 cw_vrest1 vrest1 vss 60f
 cw_vrest2 vrest2 vss 60f
 cw_vth vth vss 40f

@@ -246,9 +246,12 @@ CDL.
 | fault | slip | caught by |
 |---|---|---|
 | fault_circuit | the recharge resistor of island 1 left out of the reset block | follower_pm |
-| fault_circuit_model | one unit of the threshold array's 8-unit group on the rest plate | model_threshold |
+| fault_circuit_model | two units of the threshold array's group of 8 given to the group of 16, in the DAC's schematic and layout alike | model_threshold_nominal |
 | fault_logic | hold opened one cycle before recharge at the end of the wake-up table | logic_bench |
 | fault_layout | the layout script's via loop stops one pull-up unit short, leaving it unconnected | lvs (ota.toml) |
+| fault_layout | the via loop over each pair strip's regions stops one short, leaving an outer drain off its line | lvs (comparator.toml) |
+| fault_layout | one unit of the threshold array's group of 16 drawn in the group of 8, the schematic unchanged | lvs (dac.toml) |
+| fault_layout | the links of the degeneration chain stop one short, leaving the last segment off | lvs (clamp.toml) |
 
 - **The logic fault was first not caught.** The testbench ended with $fatal on any failure, so under the fault the
   rtl bench's command exited with an error and printed no figure, which sign-off counts as a crash, not a catch (CI
@@ -256,6 +259,10 @@ CDL.
   and `make rtl-test` fails on a nonzero count for use by hand. Under the fault the bench prints failures = 100.
 - With the unit on the rest plate the model's ratio was 1.25 at tt without mismatch, worst at code 7 (`sim model tt`
   on a patched copy).
+- **The model's slip stopped biting once the DAC was drawn.** The slip was a patch of spice/dac.sp alone, and every
+  bench now simulates the DAC from its layout, so the rerun of model_threshold_nominal did not change (signoff run of
+  signoff/swellsense.toml on commit abe1bd0 with the three blocks drawn). Fix: the slip is now a design error in the
+  schematic and the layout's unit map alike, which LVS still matches: two units of t3's group go to t4's.
 
 ## Crossings
 
