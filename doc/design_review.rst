@@ -286,7 +286,7 @@ this work, on commit 4cc23a3 and after it, unless another run is named.
      - each pair drawn as 4 + 4 fingers ABBA | BAAB from one list mirrored about the row's centre, with dummies at
        both ends and the same lines over both halves (the layout picture in the datasheet was opened and read); the
        offset row on the extracted comparator at levels 9, 16 and 24 and every corner, worst -9.88 mV at 3 sigma of 30
-       samples (tt, level 24); `make offset-samples`, 300 samples at ss_cold and level 24: -10.02 to 9.92 mV
+       samples (tt, level 24); `make offset-samples` on commit ee16bac, 300 samples at ss_cold and level 24: -9.92 to 9.60 mV
    * - 36
      - The clamp's planned row, the margin at rest, could not fail; its own risk is the conducting state.
      - serious

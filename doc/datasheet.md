@@ -5,7 +5,8 @@ stages around an external network with a gain of 660 at 120 Hz, between corner f
 comparator compares the second stage's output with a threshold from a 5-bit capacitive DAC, and a sequencer on the
 1.8 V logic rail raises `detect` on each heartbeat. During every wake-up each OTA runs as a follower on its own hold
 island and recharges the coupling capacitor of its stage, so the channel starts at its own rest after any power-down.
-The OTA core and the bias block are drawn; every other block is simulated as its schematic with estimated wire loads.
+The OTA, the bias block, the comparator, the DAC and the clamp are drawn and simulated from their extracted layouts;
+the reset switches and the level shifters are still simulated as schematics, with estimated wire loads between blocks.
 
 ## Pins
 
@@ -89,6 +90,11 @@ its level through this blind window of about 9.3 ms and follows cmp again after 
 - A refresh while active blinds the channel for about 9.3 ms, ending about 75 ms after detect falls, which lies in
   the ventricular refractory period. A refresh forced by the 2 s interval blinds it for the same time wherever it
   falls.
+- A large beat can give two detect edges. One standard triangle at code 0 of 5 or 20 mV gave two, the second 18.8 to
+  21.9 ms after the triangle's start, and one of -20 mV gave one, 7.2 to 7.7 ms after it, at every corner (`make
+  large-beats` on commit ee16bac). The second edge falls after the triangle has ended, 15 ms after its start, so the
+  controller's refractory period after a sensed beat must cover it: at least 25 ms, and a period of 66 ms or more
+  covers it with room.
 - c may change at any time. A new code is taken only when two successive synchronised samples agree, and reaches the
   threshold array at the next refresh.
 
@@ -121,6 +127,12 @@ of a sine at threshold reaches the clamp. The model then finds the threshold fro
 OTA 2's gain and output rails, the clamp's measured current against out2 (clamp deck) and C3's charge, and the
 clamp keeps it within 0.002% of the linear threshold at every corner. Without the clamp the same equations put code
 15 at 1.24 of its linear threshold.
+
+The comparator's offset is judged at levels 9, 16 and 24 from 30 mismatch samples at each corner (comparator_offset in
+Results, on the drawn comparator). Since 30 samples know a sigma only to about 25%, `make offset-samples` ran 300
+samples of the drawn comparator at ss_cold and level 24, the case with the widest spread on the schematic: the mean
+and three sigma span -9.92 to 9.60 mV (a sigma of 3.25 mV; single samples from -8.50 to 10.06 mV) against the limit
+of 15 mV, on commit ee16bac.
 
 On transistors, the sine_codes bench runs the whole circuit at codes 0, 7, 12 and 15 with a 120 Hz burst at 0.9 and
 one at 1.1 of the model's threshold at the corner. Every burst at 0.9 passed without a detect and every burst at 1.1
@@ -309,17 +321,72 @@ and VREST2.
 
 Every curve is drawn by `make plots` (scripts/plots.py) on commit a3e6c57, from runs at tt (the model at every corner); the wake-up curve plots each OTA output against its own rest plate.
 
+## Layout
+
+Five blocks are drawn, each by a klayout.db script in layout/ over one small drawing helper (layout/drawing.py), and
+each passes KLayout's and Magic's DRC and matches its schematic in netgen. Areas are the bounding boxes that signoff's
+LVS reports; wiring is the capacitance of the extracted netlist (capacitance only), from the sign-off of each block's
+own configuration during this work on commit 4cc23a3 and after it. The reset switches and the level shifters are
+not drawn yet.
+
+| block | script | size (um) | area (um2) | extracted wiring (fF) |
+|---|---|---|---|---|
+| OTA, each | layout/ota.py | 91.0 by 71.5 | 6505 | 547 |
+| bias | layout/bias.py | 12.6 by 65.5 | 824 | 80 |
+| comparator | layout/comparator.py | 70.6 by 83.7 | 5905 | 484 |
+| DAC | layout/dac.py | 378.7 by 263.1 | 99640 | 6028, of which about 4100 between the plates of the MIM units (see Limitations) |
+| clamp | layout/clamp.py | 175.9 by 28.9 | 5080 | 57 |
+
 ![OTA layout](img/ota_layout.png)
 
-The OTA core, 91 by 72 um (6505 um2), drawn by layout/ota.py: the input pair in ABBA with dummies in its own n-well on
-the tail (middle), Cc at its right, the first-stage load stacks in common centroid (bottom left), the class AB
-mirrors (top and bottom right) and the zero resistor along the bottom edge. The bias block (824 um2) is drawn by
-layout/bias.py. Both pass DRC in KLayout and Magic and match their schematics in netgen (CI on commit 6b63062).
+The OTA core: the input pair in ABBA with dummies in its own n-well on the tail (middle), Cc at its right, the
+first-stage load stacks in common centroid (bottom left), the class AB mirrors (top and bottom right) and the zero
+resistor along the bottom edge.
+
+![Comparator layout](img/comparator_layout.png)
+
+The comparator: the PMOS pair (top row, in its own n-well on its common source) and the NMOS pair (second row),
+each 4 + 4 fingers of 5/5 um ordered ABBA | BAAB with a dummy at each end, both halves placed from one list and
+mirrored about the row's centre, with the same source and drain lines over both. inp joins the pairs' gates on the
+left and inm on the right, alike. The NMOS 2/8 units (left column) and the PMOS 4/16 units (right column) are
+interleaved in the schematic's ratios and mirrored about each column's centre; the tails, clamps and inverters sit in
+two small rings at the bottom. The extracted wiring of inp and inm is 35.10 fF each.
+
+![DAC layout](img/dac_layout.png)
+
+The DAC: 16 by 10 sites of 22.2 um MIM units at 23.74 by 23.95 um. From left: the rest array of OTA 1, the rest
+array of OTA 2 and the threshold array, each 4 by 8 units, in a ring of dummy units on vss that neighbouring arrays
+share. Each top plate is joined on met4 over its own array and leaves through its bottom dummy row to the switches;
+the bottom plates run on met2 lanes under their columns to met3 buses and the driver row along the bottom edge. In
+the threshold array the groups of 2, 4, 8 and 16 units have their centroid at the array's centre, and the always-on
+unit and the unit of t0 lie half a pitch from it. The leakage balance of each plate is a p+ pad on the tie PMOS's own
+drain or source region. The extracted load on VTH outside its own units is about 49 fF.
+
+![Clamp layout](img/clamp_layout.png)
+
+The clamp: the four 8/4 clamp fingers in one row with the four-device replica between them (middle), the current
+source in its own n-well (top left), and the eight 170 um xhigh_po segments of the degeneration straight and side by
+side along the bottom.
 
 ## Limitations
 
-The reset switches, clamp, DAC, comparator and level shifters are not drawn, so their wires are estimated. While the
-clamp conducts, its own conductance raises stage 2's feedback factor, and the stage-2 loop has 24 to 36 deg of phase
-margin (clamp_check at the held peak of a code-15 sine), so the clipped half-wave may ring; the positive half-wave,
-which the comparator sees, stays within 0.3% of its linear height (stage2_sine). ngspice has no
-periodic noise analysis, so the noise is an estimate from .noise with the channel active and its switches open.
+The reset switches and the level shifters are not drawn yet, so their devices carry the schematic's junction areas
+and the nets between blocks carry estimated wire loads. The drawn blocks take, as LVS reports their bounding boxes,
+6505 um2 for each OTA, 824 um2 for the bias block, 5905 um2 for the comparator, 99640 um2 for the DAC and 5080 um2
+for the clamp.
+
+The kit's mismatch model for the 5 V devices (nfet_g5v0d10v5 and pfet_g5v0d10v5) varies voff, nfactor and toxe with
+each device's area alone. It has no threshold-voltage term, and no gradient, well-proximity or stress term. The
+comparator's offset on its extracted netlist therefore repeats the spread of its device areas and cannot show an
+asymmetry of the drawing, which is why each pair is drawn in common centroid from one mirrored list (Layout). The
+offset's 3 sigma from 300 samples at ss_cold and level 24 is in Threshold.
+
+Magic's extraction with the kit's rules puts 42.6 fF between the top and bottom plate of every 1 pF MIM unit beside
+the capacitor itself, although the capm plate screens met4 from met3 over the whole unit. Every unit of the DAC reads
+about 4.3% larger in the extracted netlist, evenly, which moves the step gain by about 0.0003.
+
+While the clamp conducts, its own conductance raises stage 2's feedback factor, and the stage-2 loop has 24 to 36
+deg of phase margin with the drawn clamp (stage2_loop at the held peak of a code-15 sine), so the clipped half-wave
+may ring; the positive half-wave, which the comparator sees, stays within 0.3% of its linear height (stage2_sine).
+ngspice has no periodic noise analysis, so the noise is an estimate from .noise with the channel active and its
+switches open.

@@ -406,11 +406,27 @@ during the work on commit 4cc23a3 and after it, unless another run is named.
   35.10 fF on inp and 35.10 fF on inm. What is not exactly alike: the inp trunk is 90 nm longer than inm's, since the
   drawing helper's gate contacts sit 275 nm from an nfet and 320 nm from a pfet, and inm's exit crosses three met3
   lanes (tp, dn2, dn1) at right angles where inp's crosses none.
-- **The drawn comparator's offset.** On the extracted comparator driven by the extracted OTA 2, 3 sigma of 30
-  samples reads -9.88 to 6.28 mV at tt, -9.23 to 8.92 mV at ss_cold and -9.24 to 2.87 mV at ff_hot at level 24, and
-  at most 9.79 mV at any level (sim cmp_offset of signoff/comparator.toml). `make offset-samples` ran 300 samples at
-  ss_cold and level 24: -10.02 to 9.92 mV at 3 sigma, a sigma of 3.32 mV. Magic renumbers the devices, so these are
-  new draws and not the schematic's samples.
+- **The drawn comparator's offset.** On the first drawing, driven by the extracted OTA 2, 3 sigma of 30 samples read
+  -9.88 to 6.28 mV at tt, -9.23 to 8.92 mV at ss_cold and -9.24 to 2.87 mV at ff_hot at level 24, and at most 9.79
+  mV at any level (sim cmp_offset of signoff/comparator.toml). Magic renumbers the devices, so these are new draws
+  and not the schematic's samples. The figures of the final drawing are in the datasheet's results.
+- **The drawn comparator is slower, and comparator_delay misses its stretch limit at ss_cold.** On the first drawing
+  the row read 31.8, 42.0 and 29.9 us at tt, ss_cold and ff_hot, against 21.7, 29.0 and 20.5 us on the schematic
+  (signoff run of signoff/swellsense.toml with the three blocks drawn, before commit bac88e7). With the extracted
+  capacitors of one group of nets removed by hand from a copy of the netlist, ss_cold read 30.9 us without those on
+  o1, o2, ou and out, 40.5 us without dn1, dn2, dp1 and dp2, 41.7 us without tp and tn, and 39.5 us without cn, cx
+  and cp: o1, the first stage's high-impedance output, is the node that sets it. Three attempts at o1's route, each
+  with DRC and LVS clean (o1's extracted wiring; cmp_delay at ss_cold, then tt and ff_hot):
+  - the small devices moved up into the middle and the o1 link across the block on met4: 17.73 to 14.98 fF, 40.72 us;
+  - the o1 strap lines in both unit columns on met4 as well: 14.40 fF, 40.06, 30.29 and 28.47 us;
+  - the clamp drain stacked straight up to the link (kept): 14.36 fF, 40.025, 30.26 and 28.44 us.
+  What is left is about 6.5 fF of met4 line (85 um, set by where the unit columns sit), 1 fF of via stacks and 6.7
+  fF at the devices' own straps and gate heads, each fF costing 0.5 to 1.1 us at ss_cold by the same hand-edited
+  runs. The route is at its floor; more must come from the devices, which stay as they are in this issue, so the row
+  stays open with its best figure, 40.03 us at ss_cold. The offset at level 24 on the kept drawing reads -10.27 to
+  8.79 mV at ss_cold and -11.25 to 6.86 mV at tt (3 sigma of 30 samples), wider than the first drawing's -9.23 to
+  8.92 and -9.88 to 6.28 mV. Magic numbered the devices anew, so each sample draws other values: with the new
+  netlist's devices put back in the old order by hand, the same 30 samples gave -8.15 to 7.23 mV at ss_cold.
 - **Clamp: four attempts at a higher clamped margin, none kept.** The drawn clamp gives 25.9, 35.7 and 23.95 deg at
   tt, ss_cold and ff_hot (stage2_loop). Each attempt was simulated on the clamp's schematic with the OTA and bias
   extracted; the figures are stage2_loop's margin, out2 and clamp current at tt, ss_cold and ff_hot.
