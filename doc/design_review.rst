@@ -261,8 +261,7 @@ Threshold path drawn
 
 The fourth round read the plan's Layout section and the locked rows of the comparator, the DAC and the clamp
 against the specification, the netlists and the sign-off tool's rules. The comparator, the DAC and the clamp are now
-drawn. Figures come from `signoff run` of each block's configuration and `signoff sim` on the drawn blocks during
-this work, on commit 4cc23a3 and after it, unless another run is named.
+drawn. Figures come from the CI command on commit f1d0a27 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -285,19 +284,19 @@ this work, on commit 4cc23a3 and after it, unless another run is named.
      - serious
      - each pair drawn as 4 + 4 fingers ABBA | BAAB from one list mirrored about the row's centre, with dummies at
        both ends and the same lines over both halves (the layout picture in the datasheet was opened and read); the
-       offset row on the extracted comparator at levels 9, 16 and 24 and every corner, worst -9.88 mV at 3 sigma of 30
-       samples (tt, level 24); `make offset-samples` on commit ee16bac, 300 samples at ss_cold and level 24: -9.92 to 9.60 mV
+       offset row on the extracted comparator at levels 9, 16 and 24 and every corner, worst -13.88 mV at 3 sigma of 30
+       samples (ff_hot, level 9); `make offset-samples` on commit ee16bac, 300 samples at ss_cold and level 24: -9.92 to 9.60 mV
    * - 36
      - The clamp's planned row, the margin at rest, could not fail; its own risk is the conducting state.
      - serious
-     - stage2_clamped_margin in signoff/clamp.toml on the drawn clamp: 25.9, 35.7 and 23.95 deg at tt, ss_cold and
+     - stage2_clamped_margin in signoff/clamp.toml on the drawn clamp: 25.91, 35.66 and 23.95 deg at tt, ss_cold and
        ff_hot; four attempts at more were made and none kept (design notes)
    * - 37
      - The DAC's 16 codes in one deck would run serially, and the comparator's configuration repeats the channel's
        270 offset runs.
      - minor
-     - each code is its own run (code under at); the repeated offset runs took 50 s in the comparator's sign-off;
-       CI wall time in the README
+     - each code is its own run (code under at); the repeated offset runs took 45 s in the comparator's sign-off, and
+       the whole CI command 17 min 46 s (README, Results)
    * - 38
      - Three ringed arrays of 1 pF units fill most of the DAC's first area budget.
      - minor

@@ -153,7 +153,11 @@ class Strip:
         self.box = db.Box(self.x0, low, self.x1, high)
 
     def _contacts(self, drawing, x0, x1):
-        return contact_column(drawing, (x0 + x1) // 2, self.y0, self.y1)
+        centre = (x0 + x1) // 2
+        column = drawing.cuts("licon", db.Box(centre - CUT // 2, self.y0 + DIFF_ENCLOSURE, centre + CUT // 2, self.y1 - DIFF_ENCLOSURE))
+        drawing.cuts("mcon", column)
+        drawing.rect("li", column.left, column.bottom - 100, column.right, column.top + 100)
+        return drawing.rect("met1", centre - BAR // 2, column.bottom - 100, centre + BAR // 2, column.top + 100)
 
     def _gate(self, drawing, x0, x1, gate):
         kind = self.kind
@@ -181,14 +185,6 @@ class Strip:
         for strap in self.straps:
             drawing.rect("met1", strap.left, min(strap.bottom, level), strap.right, max(strap.top, level))
         drawing.rect("met1", self.straps[0].left, bar.bottom, self.straps[-1].right, bar.top)
-
-
-def contact_column(drawing, centre, y0, y1):
-    """licon and mcon up a source or drain region from y0 to y1, with its li and met1 strap."""
-    column = drawing.cuts("licon", db.Box(centre - CUT // 2, y0 + DIFF_ENCLOSURE, centre + CUT // 2, y1 - DIFF_ENCLOSURE))
-    drawing.cuts("mcon", column)
-    drawing.rect("li", column.left, column.bottom - 100, column.right, column.top + 100)
-    return drawing.rect("met1", centre - BAR // 2, column.bottom - 100, centre + BAR // 2, column.top + 100)
 
 
 def diode(drawing, strap, head):

@@ -26,18 +26,14 @@ clamp are drawn by klayout.db scripts in `layout/`; the reset switches and the l
 
 ## Results
 
-Every row of both configurations, at every corner that binds it, is in the datasheet's results table
-(doc/datasheet.md, Results). It comes from the CI command (`make test`, run by .ci/run on a clean clone with ../shared
-beside it and an empty HOME) on commit 6b63062, 2026-12-23 from 19:40 to 19:56 UTC, which ended SIGNOFF PASS for
-swellsense and for ota.
-
-CI time, a benchmark figure of that run and not a timed test: 15 min 57 s of wall time on this 8-core machine, against
-an aim of 20 minutes. The sign-off of swellsense ran up to 8 ngspice runs side by side; its longest deck was the refresh
-bench, 416 to 431 s of ngspice at each corner, since the sequencer forces its refresh 2 s after the last one and the
-deck needs 2.15 s of whole-circuit time. A second clean-clone run, on commit b01126c (only docs, curves, the plot
-script, the long runs' configuration and the open list differ from 6b63062), took 14 min 10 s from 21:11 to 21:26 UTC and ended
-SIGNOFF PASS for both, with the refresh bench at 336 to 351 s. Only a last line of SIGNOFF PASS from `signoff run` is
-signed off.
+The CI command (`make test`, run by .ci/run on a clean clone with ../shared beside it and an empty HOME) ran on
+commit f1d0a27 on 2026-12-24 from 00:56 to 01:14 UTC, 17 min 46 s of wall time on this 8-core machine against an
+aim of 25 minutes; that time is a benchmark figure of the run, not a timed test. It ended SIGNOFF PASS for swellsense,
+ota and clamp, and SIGNOFF OPEN for comparator and dac, whose one row each is open on signoff/pending only because
+its bench still uses blocks that are not drawn (ls_down, ls_up and the reset switches). The longest deck was the
+refresh bench, 350 to 367 s of ngspice at each corner, since the sequencer forces its refresh 2 s after the last
+one. Every row's figures are in the datasheet's results table. Only a last line of SIGNOFF PASS from `signoff run`
+is signed off.
 
 ## Set-up
 

@@ -112,8 +112,8 @@ The channel is blind from the release to ready; detect stays low and ready high 
 The input threshold of code c is the amplitude of a 120 Hz sine at the electrode that trips the comparator,
 (VTH - Vout2 + Vos) / |H(120 Hz)|, where Vout2 is out2 at rest and Vos the comparator's offset, taken as its trip
 point less VTH. The specification's threshold is (c+1) VDD/(32 x 660), and the model's error stays within 15% of it
-plus 40 uV at every code (model_threshold_nominal 0.098 to 0.107, and model_threshold 0.314 to 0.322 at mean plus
-three sigma of 20 samples, CI command on commit 6b63062).
+plus 40 uV at every code (model_threshold_nominal 0.110 to 0.120, and model_threshold 0.278 to 0.284 at mean plus
+three sigma of 20 samples, CI command on commit f1d0a27).
 
 The model (model/channel.py) computes the threshold of every code from parameters that block decks make at the same
 corner and mismatch sample: each OTA's open-loop gain into its real load (as a table over frequency), the DAC's step
@@ -138,14 +138,14 @@ On transistors, the sine_codes bench runs the whole circuit at codes 0, 7, 12 an
 one at 1.1 of the model's threshold at the corner. Every burst at 0.9 passed without a detect and every burst at 1.1
 raised one, at every corner. The table gives the model's threshold and the threshold that out2's own swing in the
 0.9 burst gives (VTH less out2's rest over that swing, times the burst's amplitude, without the comparator's
-offset), in uV, from the CI command on commit 6b63062.
+offset), in uV, from the CI command on commit f1d0a27.
 
 | code | tt, model | tt, transistors | tt, bracket | ss_cold, model | ss_cold, transistors | ss_cold, bracket | ff_hot, model | ff_hot, transistors | ff_hot, bracket |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 126.6 | 130.8 | held | 92.1 | 93.2 | held | 127.0 | 131.6 | held |
-| 7 | 1039.5 | 1043.9 | held | 743.7 | 745.1 | held | 1045.0 | 1050.7 | held |
-| 12 | 1691.5 | 1694.0 | held | 1209.3 | 1209.8 | held | 1700.6 | 1704.7 | held |
-| 15 | 2085.5 | 2081.7 | held | 1488.2 | 1487.9 | held | 2095.0 | 2094.7 | held |
+| 0 | 125.4 | 130.5 | held | 91.5 | 93.0 | held | 125.6 | 131.3 | held |
+| 7 | 1037.0 | 1041.3 | held | 742.4 | 743.4 | held | 1042.2 | 1047.7 | held |
+| 12 | 1688.2 | 1689.9 | held | 1207.2 | 1207.1 | held | 1696.8 | 1700.0 | held |
+| 15 | 2080.9 | 2076.6 | held | 1485.8 | 1484.5 | held | 2090.1 | 2089.0 | held |
 
 ![Threshold against code](img/threshold.png)
 
@@ -203,14 +203,15 @@ figures named beside them; the total is the supply bench's.
 | stage-2 clamp | 11 nA | clamp_check (clamp_bias) |
 | level shifters, DAC and leakage | under 10 nA | ls_check |
 | one refresh with its boost | about 2.2 uA for 1.1 to 2 ms, 4.4 nC, plus up to 1.2 nC onto an island: about 5 nA at one refresh a second, 90 to 110 nA in a 50 ms window that holds one | supply |
-| supply bench, 110 ms active holding two refreshes | 300.8 nA (CI command on commit 6b63062) | active_current |
+| supply bench, 110 ms active holding two refreshes | 300.8 nA (CI command on commit f1d0a27) | active_current |
 
 ## Characteristics
 
-Figures from the CI command (`make test`: `signoff run` of signoff/swellsense.toml and signoff/ota.toml) on commit
-6b63062, 2026-12-23, from 19:40 to 19:56 UTC, which ended SIGNOFF PASS for both. tt is 2.8 V and 27 C; ss_cold is
-2.0 V and 0 C with high passives; ff_hot is 2.8 V and 70 C with low passives. The OTA and the bias block are simulated from their extracted layouts (capacitance only) in every
-bench; the reset switches, DAC, comparator and level shifters from their schematics.
+Figures from the CI command (`make test`: `signoff run` of the channel's configuration and of each drawn block's own)
+on commit f1d0a27, 2026-12-24, from 00:56 to 01:14 UTC. tt is 2.8 V and 27 C; ss_cold is 2.0 V and 0 C with high
+passives; ff_hot is 2.8 V and 70 C with low passives. The OTA, the bias block, the comparator, the DAC and the clamp
+are simulated from their extracted layouts (capacitance only) in every bench; the reset switches and the level
+shifters from their schematics.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -220,7 +221,7 @@ bench; the reset switches, DAC, comparator and level shifters from their schemat
 | gain at 120 Hz, electrode to out2, transistors (noise bench) | 668.7 | 669.3 | 664.6 |
 | 3 dB edges of the channel, transistors (Hz) | 50.4, 295 | 50.2, 284 | 50.1, 294 |
 | gain at 120 Hz and 3 dB edges, model (Hz) | 668.9; 50.4, 295 | 670.1; 50.2, 284 | 664.9; 50.1, 294 |
-| code-0 standard-triangle threshold, model and transistors (uV) | 213.2, 215.9 | 156.3, 158.3 | 213.8, 216.4 |
+| code-0 standard-triangle threshold, model and transistors (uV) | 211.2, 213.8 | 155.2, 157.2 | 211.4, 214.1 |
 
 The OTA figures are printed by the ota_loop bench, the transistor gain and edges by the noise bench and the
 thresholds by the agreement bench, in the same run; the model's gain and edges come from `make records` on commit
@@ -230,72 +231,75 @@ a3e6c57.
 
 <!-- results table: written by scripts/results_table.py -->
 
-Every row at every corner that binds it, from the CI command (.ci/run on a clean clone) on commit 6b63062 (2026-12-23, 19:40 to 19:56 UTC), which ended SIGNOFF PASS for both configurations. A blank cell is a corner that the row does not bind; two figures are the least and greatest of that corner's cases or the mean less and plus three sigma of its mismatch samples.
+Every row at every corner that binds it, from the CI command (.ci/run on a clean clone) on commit f1d0a27 (2026-12-24, 00:56 to 01:14 UTC), which ended SIGNOFF PASS for swellsense, ota and clamp and SIGNOFF OPEN for comparator and dac, whose one row each is open only because its bench uses blocks not drawn yet. A blank cell is a corner that the row does not bind; two figures are the least and greatest of that corner's cases or the mean less and plus three sigma of its mismatch samples.
 
 | row | figure | unit | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|---|
-| active_current | battery-rail current when active, including the DAC refresh, extracted OTAs, reference and logic rail excluded | nA | 300.8 |  |  | at most 400 | OTA and bias extracted, other blocks schematic |
-| powerdown_current | battery-rail current in power-down, transistors | nA |  |  | 0.1569 | at most 10 | OTA and bias extracted, other blocks schematic |
-| wake_time | release of power-down to ready, with each OTA output within 5 mV of rest, transistors | ms | 9.242 | 9.242 | 9.242 | at most 10 | OTA and bias extracted, other blocks schematic |
-| quiet_until_ready | output edges (detect, or ready falling) before ready rises |  | 0 | 0 | 0 | at most 0 | OTA and bias extracted, other blocks schematic |
-| triangle_detect | of three 1.0 mV standard triangles (2 ms rise, 13 ms fall) at code 0, those detected; whole circuit, extracted OTAs |  | 3 | 3 | 3 | at least 3 | OTA and bias extracted, other blocks schematic |
-| comparator_offset | comparator input offset, untrimmed, mean and three sigma of fixed-seed mismatch, at threshold levels across the input range, 3sigma of 30 samples | mV | -10.51 to 7.531 | -10.85 to 9.231 | -10.43 to 4.587 | -15 to 15 | OTA and bias extracted, other blocks schematic |
-| ota_phase_margin | OTA phase margin at a closed-loop gain of 20 into 50 pF, extracted | deg | 60.75 | 62.62 | 58.67 | at least 50 | OTA and bias extracted |
-| stage1_phase_margin | first-stage loop phase margin at its gain of 33 with its real load | deg | 87.57 | 86.83 | 88.1 | at least 50 | OTA and bias extracted |
-| model_threshold | model, untrimmed: worst code's \|threshold - (c+1)*VDD/(32*660)\| over 15% of that plus 40 uV, 3sigma of 20 samples |  | -0.03056 to 0.317 | -0.06718 to 0.3138 | -0.05397 to 0.3223 | at most 1 | model, from block decks (OTA and bias extracted) |
-| model_agreement | model against transistors on the code-0 standard-triangle threshold | % | 1.25 | 1.25 | 1.25 | at most 10 | model and whole circuit (OTA and bias extracted) |
-| function_typical | whole circuit on transistors at code 15: 1.0 mV triangles ignored, 6.4 mV triangles detected |  | 0 |  |  | at most 0 | OTA and bias extracted, other blocks schematic |
+| active_current | battery-rail current when active, including the DAC refresh, extracted OTAs, reference and logic rail excluded | nA | 300.8 |  |  | at most 400 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| powerdown_current | battery-rail current in power-down, transistors | nA |  |  | 0.1568 | at most 10 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| wake_time | release of power-down to ready, with each OTA output within 5 mV of rest, transistors | ms | 9.242 | 9.242 | 9.242 | at most 10 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| quiet_until_ready | output edges (detect, or ready falling) before ready rises |  | 0 | 0 | 0 | at most 0 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| triangle_detect | of three 1.0 mV standard triangles (2 ms rise, 13 ms fall) at code 0, those detected; whole circuit, extracted OTAs |  | 3 | 3 | 3 | at least 3 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| comparator_offset | comparator input offset, untrimmed, mean and three sigma of fixed-seed mismatch, at threshold levels across the input range, 3sigma of 30 samples | mV | -13.62 to 6.859 | -12.87 to 10.95 | -13.88 to 6.081 | -15 to 15 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| ota_phase_margin | OTA phase margin at a closed-loop gain of 20 into 50 pF, extracted | deg | 60.75 | 62.62 | 58.67 | at least 50 | OTA, bias, comparator, DAC and clamp extracted |
+| stage1_phase_margin | first-stage loop phase margin at its gain of 33 with its real load | deg | 87.57 | 86.83 | 88.1 | at least 50 | OTA, bias, comparator, DAC and clamp extracted |
+| model_threshold | model, untrimmed: worst code's \|threshold - (c+1)*VDD/(32*660)\| over 15% of that plus 40 uV, 3sigma of 20 samples |  | -0.008822 to 0.2836 | -0.03513 to 0.2778 | -0.0429 to 0.2788 | at most 1 | model, from block decks (OTA, bias, comparator, DAC and clamp extracted) |
+| model_agreement | model against transistors on the code-0 standard-triangle threshold | % | 1.25 | 1.25 | 1.25 | at most 10 | model and whole circuit (OTA, bias, comparator, DAC and clamp extracted) |
+| function_typical | whole circuit on transistors at code 15: 1.0 mV triangles ignored, 6.4 mV triangles detected |  | 0 |  |  | at most 0 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
 | logic_bench | self-checking sequencer bench against its reference model, Icarus |  | 0 |  |  | at most 0 | RTL in Icarus |
 | logic_reset | sequencer outputs that are unknown after reset, Icarus |  | 0 |  |  | at most 0 | RTL in Icarus |
 | flow_slack_slow | worst setup or hold slack of the routed sequencer at the slow corner, 5% derate | ns | 0.6072 |  |  | at least 0 | routed sequencer (OpenROAD) |
 | flow_slack_fast | worst setup or hold slack of the routed sequencer at the fast corner, 5% derate | ns | 0.1504 |  |  | at least 0 | routed sequencer (OpenROAD) |
 | flow_violations | routing and DRC violations of the routed sequencer |  | 0 |  |  | at most 0 | routed sequencer (OpenROAD) |
-| noise | electrode-referred noise from 70 to 200 Hz, estimated from .noise | uVrms | 8.653 | 8.279 | 9.798 | at most 12 (stretch) | OTA and bias extracted, other blocks schematic |
-| comparator_delay | comparator delay for a 100 mV step with 15 mV overdrive | us | 21.65 | 29.03 | 20.49 | at most 40 (stretch) | OTA and bias extracted, other blocks schematic |
-| refresh_quiet | detects raised across refreshes while active at code 0: two seconds of silent electrode, a refresh forced under interference, a refresh after detect falls |  | 0 | 0 | 0 | at most 0 | OTA and bias extracted, other blocks schematic |
-| refresh_rest | out2 distance from vrest2 at the end of the blind window of each refresh while active | mV | 1.251 | 1.405 | 1.495 | at most 5 | OTA and bias extracted, other blocks schematic |
-| refresh_cases | refresh bench cases that did not happen as planned: the forced refresh at 2 s with detect high, and the refresh after detect falls |  | 0 | 0 | 0 | at most 0 | OTA and bias extracted, other blocks schematic |
-| rest_step | largest step of either rest plate while the amplifier is live, through a 1 ms high-pass, silent electrode, from 20 ms after each refresh | uV | 0.06691 | 0.04263 | 0.09319 | at most 80 | OTA and bias extracted, other blocks schematic |
-| sine_brackets | codes 0, 7, 12 and 15 whose 120 Hz sine burst at 0.9 of the model's threshold raised detect or whose burst at 1.1 did not, whole circuit on transistors |  | 0 | 0 | 0 | at most 0 | model and whole circuit (OTA and bias extracted) |
-| wake_mismatch | largest distance of either OTA output from its rest plate from ready to 20 ms after the wake-up, mean and three sigma of fixed-seed mismatch, 3sigma of 8 samples | mV | -0.5111 to 3.282 |  |  | at most 5 | OTA and bias extracted, other blocks schematic |
-| wake_battery_step | release of power-down to ready, outputs within 5 mV of rest, after the battery rose by 10 mV since the last refresh | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA and bias extracted, other blocks schematic |
-| wake_out2_high | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out2 at the high rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA and bias extracted, other blocks schematic |
-| wake_out1_low | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out1 at the low rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA and bias extracted, other blocks schematic |
-| wake_out1_high | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out1 at the high rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA and bias extracted, other blocks schematic |
-| follower_pm_boost | OTA 1 loop phase margin as a follower on island 1 with C1 through the recharge path, boosted bias (coarse recharge) | deg | 84.65 | 87.27 | 82.21 | at least 45 | OTA and bias extracted, other blocks schematic |
-| follower_pm | OTA 1 loop phase margin as a follower on island 1 with C1 through the recharge path, normal bias (fine recharge) | deg | 62.36 | 65.81 | 59.32 | at least 45 | OTA and bias extracted, other blocks schematic |
-| follower2_pm_boost | OTA 2 loop phase margin as a follower on island 2 with C3 through the recharge path, the 50 pF load and R3, R4, boosted bias (coarse recharge) | deg | 60.49 | 57.51 | 61.12 | at least 45 | OTA and bias extracted, other blocks schematic |
-| follower2_pm | OTA 2 loop phase margin as a follower on island 2 with C3 through the recharge path, the 50 pF load and R3, R4, normal bias (fine recharge) | deg | 57.64 | 58.52 | 56.92 | at least 45 | OTA and bias extracted, other blocks schematic |
-| bias_vbp_normal | current of a unit PMOS copy of vbp at normal bias, 20 nA reference | nA | 23.03 | 20.62 | 23.19 | 15 to 25 | OTA and bias extracted |
-| bias_vbn_normal | current of a unit NMOS copy of vbn at normal bias, 20 nA reference | nA | 22.97 | 20.18 | 23.26 | 15 to 25 | OTA and bias extracted |
-| bias_vbp_boost | current of a unit PMOS copy of vbp with boost high, 20 nA reference | nA | 218.6 | 200.2 | 220.1 | 150 to 250 | OTA and bias extracted |
-| bias_vbn_boost | current of a unit NMOS copy of vbn with boost high, 20 nA reference | nA | 218.1 | 197 | 220.2 | 150 to 250 | OTA and bias extracted |
-| bias_boost_end | fall of boost to vbp within 5% of its normal current; two clock cycles, so the lines are back before the tie opens | us | 14.03 | 16.1 | 12.51 | at most 61 | OTA and bias extracted |
-| bias_powerdown | battery current of the bias block in power-down, 1% of the power-down budget | pA | 0.09583 | 0.1221 | 0.9569 | at most 100 | OTA and bias extracted |
-| ls_up_delay | slowest of ls_up's four output edges into 0.1 pF, from a kit buffer on VDDL; the delay grows steeply as the pull-downs lose their margin over the latch loads | ns | 8.11 | 15.88 | 7.59 | at most 100 | OTA and bias extracted, other blocks schematic |
-| ls_up_swing | largest distance of ls_up's outputs from VBAT or VSS when settled, either state | mV | 3.39e-08 | 3.541e-08 | 3.544e-07 | at most 10 | OTA and bias extracted, other blocks schematic |
-| ls_up_leakage | static VBAT current of one ls_up, worse state; twelve shifters take at most 12% of the power-down budget | pA | 0.4742 | 0.0342 | 11.44 | at most 100 | OTA and bias extracted, other blocks schematic |
-| ls_down_delay | slower of ls_down's two edges from its VBAT-swing input, into a kit inverter | ns | 0.9 | 2.46 | 0.68 | at most 100 | OTA and bias extracted, other blocks schematic |
-| ls_down_swing | largest distance of ls_down's output from VDDL or VSS when settled, either state | mV | 2.055e-08 | 2.866e-08 | 4.3e-08 | at most 10 | OTA and bias extracted, other blocks schematic |
-| seq_settle | clock cycles from hold opening to ready, at the kit buffers' outputs under d_cosim; at least 99 (3.02 ms) | cycles | 99 | 99 | 99 | at least 98.5 | OTA and bias extracted, other blocks schematic |
-| seq_boost_before_tie | clock cycles from the end of the boost to the tie opening, at the kit buffers' outputs; the boost must end first | cycles | 2 | 2 | 2 | at least 0.5 | OTA and bias extracted, other blocks schematic |
-| seq_recharge_before_hold | clock cycles from recharge opening to hold opening, at the kit buffers' outputs; recharge must open first | cycles | 1 | 1 | 1 | at least 0.5 | OTA and bias extracted, other blocks schematic |
-| seq_threshold_code | threshold code on t[4:0] after a wake-up at c = 5 (6 expected), a check of d_cosim's port and bit order |  | 6 | 6 | 6 | 5.5 to 6.5 | OTA and bias extracted, other blocks schematic |
-| seq_detect | clock cycles from the comparator's rise to detect, two synchroniser edges and the output delay | cycles | 3.639 | 3.639 | 3.639 | 2 to 4 | OTA and bias extracted, other blocks schematic |
-| rest1_level | vrest1 over VBAT after a wake-up refresh, level 8 within half a level, DAC with the gate loads of both OTAs and the comparator |  | 0.2508 | 0.2508 | 0.254 | 0.234 to 0.266 | OTA and bias extracted, other blocks schematic |
-| rest2_level | vrest2 over VBAT after a wake-up refresh, level 8 within half a level, DAC with the gate loads of both OTAs and the comparator |  | 0.2523 | 0.2511 | 0.2546 | 0.234 to 0.266 | OTA and bias extracted, other blocks schematic |
-| rest1_droop | vrest1 change over one second of holding after a refresh, DAC with its real drivers | uV | 2.704 |  | 53.83 | -80 to 80 | OTA and bias extracted, other blocks schematic |
-| rest_droop | vrest2 change over one second of holding after a refresh, DAC with its real drivers | uV | 2.669 |  | 27.54 | -80 to 80 | OTA and bias extracted, other blocks schematic |
-| threshold_droop | VTH - vrest2 change over one second of holding after a refresh | uV | -0.1988 |  | -85.08 | -1000 to 1000 | OTA and bias extracted, other blocks schematic |
-| model_threshold_nominal | model at the nominal draw: worst code's \|threshold - (c+1)*VDD/(32*660)\| over 15% of that plus 40 uV; model_threshold holds its mismatch spread |  | 0.1071 | 0.1007 | 0.09775 | at most 1 | model, from block decks (OTA and bias extracted) |
-| clamp_leakage | current the clamp takes from in2 at rest, channel and junctions, in2 and out2 at VREST2 | pA | 0.006399 | 0.002067 | 0.8636 | -20 to 20 | OTA and bias extracted, other blocks schematic |
-| clamp_out2_low | lowest out2 under a 120 Hz sine whose linear swing is half of VBAT below rest, clamp conducting | V | 0.04406 | 0.06403 | 0.07678 | 0.03 to 0.15 | OTA and bias extracted, other blocks schematic |
-| clamp_in2_departure | largest distance of in2 from VREST2 under the same sine, so OTA 2 stays in its loop | mV | 3.766 | 3.112 | 3.761 | at most 5 | OTA and bias extracted, other blocks schematic |
-| clamp_bias | clamp battery current at rest | nA | 11.27 | 10.17 | 11.53 | 5 to 15 | OTA and bias extracted, other blocks schematic |
-| stage2_pm_rest | stage-2 loop phase margin at rest with the clamp on in2 | deg | 60.88 | 61.81 | 58.75 | at least 50 | OTA and bias extracted, other blocks schematic |
-| stage2_pm_clamped | stage-2 loop phase margin with the sine's peak input current held on in2 and the clamp conducting; the clamp's own conductance raises the feedback factor, so this margin sits below the OTA's | deg | 25.99 | 35.73 | 24.03 | at least 20 | OTA and bias extracted, other blocks schematic |
-| clamp_peak | positive peak of out2 over its linear value under a 120 Hz sine whose linear swing is half of VBAT below rest, stage 2 with its clamp |  | 0.998 | 0.9974 | 0.998 | at least 0.98 | OTA and bias extracted, other blocks schematic |
-| ota: phase_margin | OTA phase margin at a closed-loop gain of 20 into 50 pF, extracted | deg | 60.75 | 62.62 | 58.67 | at least 50 | extracted layout |
+| noise | electrode-referred noise from 70 to 200 Hz, estimated from .noise | uVrms | 8.653 | 8.279 | 9.798 | at most 12 (stretch) | OTA, bias, comparator, DAC and clamp extracted |
+| comparator_delay | comparator delay for a 100 mV step with 15 mV overdrive | us | 30.26 | 40.03 | 28.44 | at most 40 (stretch) | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| refresh_quiet | detects raised across refreshes while active at code 0: two seconds of silent electrode, a refresh forced under interference, a refresh after detect falls |  | 0 | 0 | 0 | at most 0 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| refresh_rest | out2 distance from vrest2 at the end of the blind window of each refresh while active | mV | 1.245 | 1.409 | 1.513 | at most 5 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| refresh_cases | refresh bench cases that did not happen as planned: the forced refresh at 2 s with detect high, and the refresh after detect falls |  | 0 | 0 | 0 | at most 0 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| rest_step | largest step of either rest plate while the amplifier is live, through a 1 ms high-pass, silent electrode, from 20 ms after each refresh | uV | 0.02148 | 0.01386 | 0.06354 | at most 80 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| sine_brackets | codes 0, 7, 12 and 15 whose 120 Hz sine burst at 0.9 of the model's threshold raised detect or whose burst at 1.1 did not, whole circuit on transistors |  | 0 | 0 | 0 | at most 0 | model and whole circuit (OTA, bias, comparator, DAC and clamp extracted) |
+| wake_mismatch | largest distance of either OTA output from its rest plate from ready to 20 ms after the wake-up, mean and three sigma of fixed-seed mismatch, 3sigma of 8 samples | mV | -0.5136 to 3.277 |  |  | at most 5 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| wake_battery_step | release of power-down to ready, outputs within 5 mV of rest, after the battery rose by 10 mV since the last refresh | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| wake_out2_high | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out2 at the high rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| wake_out1_low | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out1 at the low rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| wake_out1_high | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out1 at the high rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| follower_pm_boost | OTA 1 loop phase margin as a follower on island 1 with C1 through the recharge path, boosted bias (coarse recharge) | deg | 84.65 | 87.27 | 82.21 | at least 45 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| follower_pm | OTA 1 loop phase margin as a follower on island 1 with C1 through the recharge path, normal bias (fine recharge) | deg | 62.36 | 65.81 | 59.32 | at least 45 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| follower2_pm_boost | OTA 2 loop phase margin as a follower on island 2 with C3 through the recharge path, the 50 pF load and R3, R4, boosted bias (coarse recharge) | deg | 60.49 | 57.51 | 61.12 | at least 45 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| follower2_pm | OTA 2 loop phase margin as a follower on island 2 with C3 through the recharge path, the 50 pF load and R3, R4, normal bias (fine recharge) | deg | 57.64 | 58.52 | 56.92 | at least 45 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| bias_vbp_normal | current of a unit PMOS copy of vbp at normal bias, 20 nA reference | nA | 23.03 | 20.62 | 23.19 | 15 to 25 | OTA, bias, comparator, DAC and clamp extracted |
+| bias_vbn_normal | current of a unit NMOS copy of vbn at normal bias, 20 nA reference | nA | 22.97 | 20.18 | 23.26 | 15 to 25 | OTA, bias, comparator, DAC and clamp extracted |
+| bias_vbp_boost | current of a unit PMOS copy of vbp with boost high, 20 nA reference | nA | 218.6 | 200.2 | 220.1 | 150 to 250 | OTA, bias, comparator, DAC and clamp extracted |
+| bias_vbn_boost | current of a unit NMOS copy of vbn with boost high, 20 nA reference | nA | 218.1 | 197 | 220.2 | 150 to 250 | OTA, bias, comparator, DAC and clamp extracted |
+| bias_boost_end | fall of boost to vbp within 5% of its normal current; two clock cycles, so the lines are back before the tie opens | us | 14.03 | 16.1 | 12.51 | at most 61 | OTA, bias, comparator, DAC and clamp extracted |
+| bias_powerdown | battery current of the bias block in power-down, 1% of the power-down budget | pA | 0.09583 | 0.1221 | 0.9569 | at most 100 | OTA, bias, comparator, DAC and clamp extracted |
+| ls_up_delay | slowest of ls_up's four output edges into 0.1 pF, from a kit buffer on VDDL; the delay grows steeply as the pull-downs lose their margin over the latch loads | ns | 8.11 | 15.88 | 7.59 | at most 100 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| ls_up_swing | largest distance of ls_up's outputs from VBAT or VSS when settled, either state | mV | 3.39e-08 | 3.541e-08 | 3.544e-07 | at most 10 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| ls_up_leakage | static VBAT current of one ls_up, worse state; twelve shifters take at most 12% of the power-down budget | pA | 0.4742 | 0.0342 | 11.44 | at most 100 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| ls_down_delay | slower of ls_down's two edges from its VBAT-swing input, into a kit inverter | ns | 0.9 | 2.46 | 0.68 | at most 100 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| ls_down_swing | largest distance of ls_down's output from VDDL or VSS when settled, either state | mV | 2.055e-08 | 2.866e-08 | 4.3e-08 | at most 10 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| seq_settle | clock cycles from hold opening to ready, at the kit buffers' outputs under d_cosim; at least 99 (3.02 ms) | cycles | 99 | 99 | 99 | at least 98.5 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| seq_boost_before_tie | clock cycles from the end of the boost to the tie opening, at the kit buffers' outputs; the boost must end first | cycles | 2 | 2 | 2 | at least 0.5 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| seq_recharge_before_hold | clock cycles from recharge opening to hold opening, at the kit buffers' outputs; recharge must open first | cycles | 1 | 1 | 1 | at least 0.5 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| seq_threshold_code | threshold code on t[4:0] after a wake-up at c = 5 (6 expected), a check of d_cosim's port and bit order |  | 6 | 6 | 6 | 5.5 to 6.5 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| seq_detect | clock cycles from the comparator's rise to detect, two synchroniser edges and the output delay | cycles | 3.639 | 3.639 | 3.639 | 2 to 4 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| rest1_level | vrest1 over VBAT after a wake-up refresh, level 8 within half a level, DAC with the gate loads of both OTAs and the comparator |  | 0.2503 | 0.2506 | 0.2533 | 0.234 to 0.266 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| rest2_level | vrest2 over VBAT after a wake-up refresh, level 8 within half a level, DAC with the gate loads of both OTAs and the comparator |  | 0.2527 | 0.2516 | 0.2549 | 0.234 to 0.266 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| rest1_droop | vrest1 change over one second of holding after a refresh, DAC with its real drivers | uV | 2.342 |  | 61.11 | -80 to 80 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| rest_droop | vrest2 change over one second of holding after a refresh, DAC with its real drivers | uV | 1.022 |  | -4.408 | -80 to 80 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| threshold_droop | VTH - vrest2 change over one second of holding after a refresh | uV | -0.05983 |  | 2.311 | -1000 to 1000 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| model_threshold_nominal | model at the nominal draw: worst code's \|threshold - (c+1)*VDD/(32*660)\| over 15% of that plus 40 uV; model_threshold holds its mismatch spread |  | 0.1202 | 0.1099 | 0.1168 | at most 1 | model, from block decks (OTA, bias, comparator, DAC and clamp extracted) |
+| clamp_leakage | current the clamp takes from in2 at rest, channel and junctions, in2 and out2 at VREST2 | pA | 0.004641 | 0.002009 | 0.443 | -20 to 20 | OTA, bias, comparator, DAC and clamp extracted |
+| clamp_out2_low | lowest out2 under a 120 Hz sine whose linear swing is half of VBAT below rest, clamp conducting | V | 0.04406 | 0.06403 | 0.07678 | 0.03 to 0.15 | OTA, bias, comparator, DAC and clamp extracted |
+| clamp_in2_departure | largest distance of in2 from VREST2 under the same sine, so OTA 2 stays in its loop | mV | 3.765 | 3.111 | 3.76 | at most 5 | OTA, bias, comparator, DAC and clamp extracted |
+| clamp_bias | clamp battery current at rest | nA | 11.27 | 10.17 | 11.53 | 5 to 15 | OTA, bias, comparator, DAC and clamp extracted |
+| stage2_pm_rest | stage-2 loop phase margin at rest with the clamp on in2 | deg | 60.91 | 61.84 | 58.78 | at least 50 | OTA, bias, comparator, DAC and clamp extracted |
+| stage2_pm_clamped | stage-2 loop phase margin with the sine's peak input current held on in2 and the clamp conducting; the clamp's own conductance raises the feedback factor, so this margin sits below the OTA's | deg | 25.91 | 35.66 | 23.95 | at least 20 | OTA, bias, comparator, DAC and clamp extracted |
+| clamp_peak | positive peak of out2 over its linear value under a 120 Hz sine whose linear swing is half of VBAT below rest, stage 2 with its clamp |  | 0.998 | 0.9974 | 0.9981 | at least 0.98 | OTA, bias, comparator, DAC and clamp extracted |
+| ota: phase_margin | OTA phase margin at a closed-loop gain of 20 into 50 pF, extracted | deg | 60.75 | 62.62 | 58.67 | at least 50 | OTA and bias extracted |
+| comparator: offset | comparator input offset, untrimmed, mean and three sigma of fixed-seed mismatch, at threshold levels across the input range, extracted, 3sigma of 30 samples | mV | -13.62 to 6.859 | -12.87 to 10.95 | -13.88 to 6.079 | -15 to 15 | comparator, OTA and bias extracted, ls_down schematic |
+| dac: levels | largest distance of vrest1, vrest2 and VTH from levels 8, 8 and 9+c, in steps of VBAT/32, after a refresh at code c, extracted, with the gate loads of both OTAs and the comparator | LSB | 0.08657 to 0.08723 | 0.05077 to 0.09627 | 0.1579 to 0.1586 | at most 0.5 | DAC, OTA, bias and comparator extracted, reset and ls_up schematic |
+| clamp: stage2_clamped_margin | stage-2 loop phase margin with a code-15 sine's peak input current held on in2 and the drawn clamp conducting, R3, R4 and 50 pF as in the channel | deg | 25.91 | 35.66 | 23.95 | at least 20 | clamp, OTA and bias extracted |
 
 <!-- end of results table -->
 
@@ -326,14 +330,13 @@ Every curve is drawn by `make plots` (scripts/plots.py) on commit a3e6c57, from 
 Five blocks are drawn, each by a klayout.db script in layout/ over one small drawing helper (layout/drawing.py), and
 each passes KLayout's and Magic's DRC and matches its schematic in netgen. Areas are the bounding boxes that signoff's
 LVS reports; wiring is the capacitance of the extracted netlist (capacitance only), from the sign-off of each block's
-own configuration during this work on commit 4cc23a3 and after it. The reset switches and the level shifters are
-not drawn yet.
+own configuration in the CI command on commit f1d0a27. The reset switches and the level shifters are not drawn yet.
 
 | block | script | size (um) | area (um2) | extracted wiring (fF) |
 |---|---|---|---|---|
 | OTA, each | layout/ota.py | 91.0 by 71.5 | 6505 | 547 |
 | bias | layout/bias.py | 12.6 by 65.5 | 824 | 80 |
-| comparator | layout/comparator.py | 70.6 by 83.7 | 5905 | 484 |
+| comparator | layout/comparator.py | 70.6 by 83.7 | 5905 | 483 |
 | DAC | layout/dac.py | 378.7 by 263.1 | 99640 | 6028, of which about 4100 between the plates of the MIM units (see Limitations) |
 | clamp | layout/clamp.py | 175.9 by 28.9 | 5080 | 57 |
 
@@ -350,7 +353,8 @@ each 4 + 4 fingers of 5/5 um ordered ABBA | BAAB with a dummy at each end, both 
 mirrored about the row's centre, with the same source and drain lines over both. inp joins the pairs' gates on the
 left and inm on the right, alike. The NMOS 2/8 units (left column) and the PMOS 4/16 units (right column) are
 interleaved in the schematic's ratios and mirrored about each column's centre; the tails, clamps and inverters sit in
-two small rings at the bottom. The extracted wiring of inp and inm is 35.10 fF each.
+two small rings in the middle. The first stage's output o1 runs on met4 from both columns to the inverter, which
+keeps its wiring to 14.4 fF. The extracted wiring of inp and inm is 35.10 fF each.
 
 ![DAC layout](img/dac_layout.png)
 

@@ -261,7 +261,7 @@ CDL.
   on a patched copy).
 - **The model's slip stopped biting once the DAC was drawn.** The slip was a patch of spice/dac.sp alone, and every
   bench now simulates the DAC from its layout, so the rerun of model_threshold_nominal did not change (signoff run of
-  signoff/swellsense.toml on commit abe1bd0 with the three blocks drawn). Fix: the slip is now a design error in the
+  signoff/swellsense.toml with the three blocks drawn, before commit bac88e7). Fix: the slip is now a design error in the
   schematic and the layout's unit map alike, which LVS still matches: two units of t3's group go to t4's.
 
 ## Crossings
@@ -451,3 +451,10 @@ during the work on commit 4cc23a3 and after it, unless another run is named.
   and dac_levels drives the DAC through ls_up with the OTAs' gate loads biased through the reset switches. Both rows
   stay in signoff/pending until those blocks are drawn; signoff/clamp.toml, whose bench needs only drawn blocks,
   ends SIGNOFF PASS.
+- **CI with the threshold path drawn.** .ci/run on a clean clone of commit f1d0a27 (00:56 to 01:14 UTC) took 17 min
+  46 s. The channel's sign-off spent 823 s on its rows and 67 s on its faults, and its longest deck was the refresh
+  bench, 350 to 367 s of ngspice at each corner. Every row of the channel held at every corner. The comparator's
+  offset row, on the drawn comparator, is met with less room than on the schematic: its worst is -13.88 mV at ff_hot
+  and level 9, where the mean of the 30 samples is -3.9 mV, against -10.85 mV at worst on the schematic (CI on commit
+  6b63062). The comparator's and the DAC's own sign-offs end SIGNOFF OPEN, each on its one row, for the reason in the
+  entry above.
