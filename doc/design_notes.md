@@ -420,10 +420,15 @@ during the work on commit 4cc23a3 and after it, unless another run is named.
   - the small devices moved up into the middle and the o1 link across the block on met4: 17.73 to 14.98 fF, 40.72 us;
   - the o1 strap lines in both unit columns on met4 as well: 14.40 fF, 40.06, 30.29 and 28.47 us;
   - the clamp drain stacked straight up to the link (kept): 14.36 fF, 40.025, 30.26 and 28.44 us.
+  A fourth attempt took the device side: the first inverter's gates (xi1p, xi1n) at L = 0.5 in place of 2 um, which
+  takes about 3.6 fF of gate off o1. It gave 34.85, 23.89 and 20.09 us at ss_cold, tt and ff_hot, but the offset row
+  at ff_hot and level 9 read -15.55 mV (3 sigma of 30 samples) against its 15. At the nominal draw the rising trip
+  point moved by 2.6 mV and the falling one by 0.5 mV, so their mean, which cmp_offset takes as the offset, moved
+  from -3.62 to -5.20 mV (sim cmp_offset ff_hot level=9 --samples 0, both drawings). It was not kept.
   What is left is about 6.5 fF of met4 line (85 um, set by where the unit columns sit), 1 fF of via stacks and 6.7
   fF at the devices' own straps and gate heads, each fF costing 0.5 to 1.1 us at ss_cold by the same hand-edited
-  runs. The route is at its floor; more must come from the devices, which stay as they are in this issue, so the row
-  stays open with its best figure, 40.03 us at ss_cold. The offset at level 24 on the kept drawing reads -10.27 to
+  runs. The route is at its floor, and the one device change tried costs the offset row its limit, so the row stays
+  open with its best figure, 40.03 us at ss_cold. The offset at level 24 on the kept drawing reads -10.27 to
   8.79 mV at ss_cold and -11.25 to 6.86 mV at tt (3 sigma of 30 samples), wider than the first drawing's -9.23 to
   8.92 and -9.88 to 6.28 mV. Magic numbered the devices anew, so each sample draws other values: with the new
   netlist's devices put back in the old order by hand, the same 30 samples gave -8.15 to 7.23 mV at ss_cold.
