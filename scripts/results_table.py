@@ -3,8 +3,8 @@
     python3 scripts/results_table.py BUILD RUN
 
 BUILD is the build folder of that run (holding signoff/NAME/spec/values.csv for the channel and for each drawn
-block's own configuration) and RUN the words that name it in the datasheet. The table replaces the lines between the two markers in
-doc/datasheet.md.
+block's own configuration) and RUN the words that name it in the datasheet. The table replaces the lines between the
+two markers in doc/datasheet.md.
 """
 
 import csv
@@ -95,12 +95,14 @@ def table(build):
     channel = ROOT / "signoff" / "swellsense.toml"
     specs = rows(ROOT / "signoff" / "swellsense.limits.toml") + project_rows(channel)
     values, netlists = read_values(build / "signoff" / "swellsense" / "spec" / "values.csv")
-    words = {name: netlist_words(channel) for name in values}
+    words = dict.fromkeys(values, netlist_words(channel))
     for block in BLOCKS:
         block_values, block_netlists = read_values(build / "signoff" / block / "spec" / "values.csv")
         block_words = netlist_words(ROOT / "signoff" / f"{block}.toml")
         for spec in rows(ROOT / "signoff" / f"{block}.limits.toml"):
             name = f"{block}: {spec['name']}"
+            if spec["name"] not in block_values:
+                raise SystemExit(f"the run has no figure for row {name}")
             specs.append(dict(spec, name=name))
             values[name] = block_values[spec["name"]]
             netlists[name] = block_netlists.get(spec["name"], "")
