@@ -286,6 +286,16 @@ start from a power-up since. No block stopped working and no row was missed, so 
 | droop | VREST and VTH - VREST over 1 s (uV) | 38.8, -114.1 | 2.3, 0.1 | 20.8, -66.2 |
 | triangle | 1.0 mV triangles detected of 3 | 3 | 3 | 3 |
 
+- **With the threshold path drawn.** `make crossings` on commit 37d1a31 (the comparator, the DAC and the clamp
+  extracted as well, and the circuits of revision 3) took 1 min 42 s, and every row that its benches print was met at
+  every crossing. At ff_low_hot, ss_low_passives and ff_high_passives: the comparator's nominal offset at level 16
+  read -1.52, -0.39 and -3.53 mV and its delay 33.3, 36.1 and 30.5 us; VREST2 and VTH - VREST2 drooped 25.9 and
+  -62.9, -0.04 and 0.005, and -3.4 and 1.8 uV in one second; three triangles were detected at each crossing; the
+  rest plates lay between 0.245 and 0.258 VBAT; OTA 1's follower had 60.8, 64.4 and 61.5 deg at normal bias and
+  83.5, 85.5 and 84.7 deg boosted. The bias, shifter, sequencer, OTA and stage-1 figures are those of the table above
+  to its last digit. The thinnest figure is the clamped stage-2 margin, 21.8 deg at ss_low_passives against the
+  row's 20.
+
 ## First power-up
 
 `make first-power-up` runs the whole circuit from 0 V on every node, with pd tied to VDDL while it rises over 100 us
