@@ -53,7 +53,7 @@ channel: rtl layout
 # Each block's shortest bench at the crossings of the specification's ranges, and the first power-up. Results
 # are kept in build/long/*.log and recorded in doc/design_notes.md.
 LONG := long/swellsense_long.toml
-CROSSING_BENCHES := bias_check ls_check seq_check ota_loop stage1_loop follower_loop cmp_offset cmp_delay droop rest_level clamp_check triangle
+CROSSING_BENCHES := bias_check ls_check seq_check ota_loop stage1_loop follower_loop cmp_offset cmp_delay droop rest_level clamp_check stage2_loop triangle
 CROSSING_CORNERS := ff_low_hot ss_low_passives ff_high_passives
 
 crossings: rtl layout

@@ -1,9 +1,8 @@
-Stage-2 clamp: leakage at rest, out2 and in2 under a code-15 sine, loop margin, I-V
+Stage-2 clamp: leakage at rest, out2 and in2 under a code-15 sine, loop margin at rest, I-V
 .param vdd=2.8
 .param swing=0.5                                    ; linear out2 swing below rest, in VBAT
 .param gain=46.5e6/sqrt(4e12 + 1/(2*3.14159265*120*1.14e-9)**2)
 .param amplitude={swing*vdd/gain}
-.param held=0
 
 * SUPPLIES AND REFERENCE
 * The clamp runs from its own copy of VBAT, so i(vclamp) is its draw alone.
@@ -30,11 +29,6 @@ cload out2 0 50p
 xota2 vbat 0 rest2 inm2 out2 vbp vbn pd ota
 vleak in2 clamp_in 0
 xclamp vclamp 0 clamp_in out2 vbp vbn pd clamp
-
-* HELD PEAK
-* For the second loop margin a current source puts the sine's peak input current into in2 as a DC level, so the
-* clamp conducts as at the negative peak. It is open in every other run.
-ihold 0 in2 dc {held*swing*vdd/46.5e6}
 
 * LOOP BREAK
 * Voltage and current injection at OTA 2's inverting input (Middlebrook); R3, R4 and the clamp are on the
@@ -81,33 +75,8 @@ meas ac phase_rest find loop_deg at=$&ugf_rest_hz
 let pm_rest_deg = 180 + phase_rest
 print pm_rest_deg
 
-* LOOP AT THE HELD PEAK
-alterparam held=1
-reset
-op
-let out2_held_v = v(out2)
-let clamp_held_na = i(vleak)*1e9
-print out2_held_v clamp_held_na
-alter @vinj[acmag]=1
-alter @iinj[acmag]=0
-ac dec 20 1 10meg
-let tv = -v(in2)/v(inm2)
-alter @vinj[acmag]=0
-alter @iinj[acmag]=1
-ac dec 20 1 10meg
-let ti = i(vinj)/(1 - i(vinj))
-let loop = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac ugf_held_hz when loop_db=0 fall=last
-meas ac phase_held find loop_deg at=$&ugf_held_hz
-let pm_held_deg = 180 + phase_held
-print pm_held_deg
-
 * I-V
 * Clamp current from in2 to out2 against out2, in2 at VREST2, written as two columns to clamp_iv.txt.
-alterparam held=0
-reset
 dc viv 0 0.4 0.005
 let clamp_iv = -i(vivin)
 meas dc iv_100mv find clamp_iv at=0.1
