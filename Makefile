@@ -37,7 +37,7 @@ model-test:
 	python3 -m pytest -q tests/model
 
 # LAYOUTS
-BLOCKS := ota bias comparator dac clamp
+BLOCKS := ota bias comparator dac clamp reset ls_up ls_down
 
 layout:
 	for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py build/layout/$$block.gds || exit 1; done

@@ -232,21 +232,22 @@ def extent_of(strips):
 
 
 # PASSIVES
-def xhigh_resistor(length):
-    """A res_xhigh_po_0p35 body of length um, drawn as the kit's generator draws it: 2 um contact slots at each end."""
+def xhigh_resistor(length, width=0.35):
+    """A res_xhigh_po body of length by width um (0.35 or 0.69), drawn as the kit's generator draws it: one 0.19 by
+    2 um contact slot at each end."""
     group = Group()
     drawing, terminals = group.drawing, group.terminals
-    body = nm(length)
-    drawing.rect("poly", -2080, -175, body + 2080, 175)
-    drawing.rect("polyres", 0, -175, body, 175)
+    body, half = nm(length), nm(width) // 2
+    drawing.rect("poly", -2080, -half, body + 2080, half)
+    drawing.rect("polyres", 0, -half, body, half)
     for name, start in (("left", -2000), ("right", body)):
         drawing.rect("licon", start, -95, start + 2000, 95)
         drawing.rect("li", start - 80, -175, start + 2080, 175)
         drawing.cuts("mcon", db.Box(start, -85, start + 2000, 85))
         terminals[name] = drawing.rect("met1", start - 50, -BAR // 2, start + 2050, BAR // 2).center()
-    drawing.rect("npc", -2175, -270, body + 2175, 270)
-    drawing.rect("urpm", -2280, -635, body + 2280, 635)
-    drawing.rect("psdm", -2355, -950, body + 2355, 950)
+    drawing.rect("npc", -2175, -half - 95, body + 2175, half + 95)
+    drawing.rect("urpm", -2280, -half - 460, body + 2280, half + 460)
+    drawing.rect("psdm", -2355, -half - 775, body + 2355, half + 775)
     return group
 
 

@@ -20,9 +20,9 @@ rests on a DAC plate of its own at a quarter of the supply, and a clamp keeps st
 ```
 
 The analog blocks are hand-written SPICE subcircuits in `spice/`, the sequencer is SystemVerilog in `rtl/`, the
-testbenches are plain ngspice decks in `benches/`, and the OTA, the bias block, the comparator, the DAC and the
-clamp are drawn by klayout.db scripts in `layout/`; the reset switches and the level shifters are not drawn yet. The datasheet is `doc/datasheet.md`, and the failures met on the way are in
-`doc/design_notes.md`.
+testbenches are plain ngspice decks in `benches/`, and every analog block is drawn by a klayout.db script in
+`layout/`; the top level is still a schematic. The datasheet is `doc/datasheet.md`, and the failures met on the way
+are in `doc/design_notes.md`.
 
 ## Results
 

@@ -5,8 +5,8 @@ stages around an external network with a gain of 660 at 120 Hz, between corner f
 comparator compares the second stage's output with a threshold from a 5-bit capacitive DAC, and a sequencer on the
 1.8 V logic rail raises `detect` on each heartbeat. During every wake-up each OTA runs as a follower on its own hold
 island and recharges the coupling capacitor of its stage, so the channel starts at its own rest after any power-down.
-The OTA, the bias block, the comparator, the DAC and the clamp are drawn and simulated from their extracted layouts;
-the reset switches and the level shifters are still simulated as schematics, with estimated wire loads between blocks.
+Every analog block is drawn and simulated from its extracted layout; the top level is still a schematic, with
+estimated wire loads between blocks.
 
 ## Pins
 
@@ -327,10 +327,12 @@ Every curve is drawn by `make plots` (scripts/plots.py) on commit a3e6c57, from 
 
 ## Layout
 
-Five blocks are drawn, each by a klayout.db script in layout/ over one small drawing helper (layout/drawing.py), and
-each passes KLayout's and Magic's DRC and matches its schematic in netgen. Areas are the bounding boxes that signoff's
-LVS reports; wiring is the capacitance of the extracted netlist (capacitance only), from the sign-off of each block's
-own configuration in the CI command on commit f1d0a27. The reset switches and the level shifters are not drawn yet.
+Every analog block is drawn, each by a klayout.db script in layout/ over one small drawing helper
+(layout/drawing.py), and each passes KLayout's and Magic's DRC and matches its schematic in netgen. Areas are the
+bounding boxes that signoff's LVS reports; wiring is the capacitance of the extracted netlist (capacitance only). The
+figures of the first five blocks are from the sign-off of each block's own configuration in the CI command on commit
+f1d0a27; those of the reset switches and the level shifters, which are checked in the DAC's and the comparator's
+configurations, from the CI command on commit CI_COMMIT.
 
 | block | script | size (um) | area (um2) | extracted wiring (fF) |
 |---|---|---|---|---|
@@ -339,6 +341,9 @@ own configuration in the CI command on commit f1d0a27. The reset switches and th
 | comparator | layout/comparator.py | 70.6 by 83.7 | 5905 | 483 |
 | DAC | layout/dac.py | 378.7 by 263.1 | 99640 | 6028, of which about 4100 between the plates of the MIM units (see Limitations) |
 | clamp | layout/clamp.py | 175.9 by 28.9 | 5080 | 57 |
+| reset switches | layout/reset.py | 45.8 by 16.6 | 759 | 20 |
+| ls_up, each of twelve | layout/ls_up.py | 30.0 by 14.6 | 439 | 39 |
+| ls_down | layout/ls_down.py | 5.1 by 9.9 | 50 | 6 |
 
 ![OTA layout](img/ota_layout.png)
 
@@ -372,12 +377,33 @@ The clamp: the four 8/4 clamp fingers in one row with the four-device replica be
 source in its own n-well (top left), and the eight 170 um xhigh_po segments of the degeneration straight and side by
 side along the bottom.
 
+![Reset switches layout](img/reset_layout.png)
+
+The reset switches: the two hold switches and the two recharge paths in one row, island 1 on the left and island 2
+on the right, where the boost and recharge switches of island 2 share path3's diffusion. Each 0.69 um xhigh_po
+resistor lies under the two lines that it joins, xp1 and xpb3 in the first row and the 30 um xp3 below them, so only
+path3 turns on its way down. hold and recharge leave on met3 to the left, the island and recharge nodes and boost at
+the top.
+
+![ls_up layout](img/ls_up_layout.png)
+
+The level shifter into VBAT: five columns, each an NMOS (bottom row, one p-tap ring) under its PMOS with the drains
+on one line: the input inverter, whose PMOS sits in a well of its own on VDDL (top left), the two latch halves with
+their 0.42/4 loads, and the two output inverters in the VBAT well (top right). in, in_b, q_b and q run on met3
+between the rows; out and out_b leave at the top.
+
+![ls_down layout](img/ls_down_layout.png)
+
+The level shifter into VDDL: the 0.42/1 NMOS under the 1/0.5 PMOS in its VDDL well, in rising on one line through
+both gates, out leaving to the right.
+
 ## Limitations
 
-The reset switches and the level shifters are not drawn yet, so their devices carry the schematic's junction areas
-and the nets between blocks carry estimated wire loads. The drawn blocks take, as LVS reports their bounding boxes,
-6505 um2 for each OTA, 824 um2 for the bias block, 5905 um2 for the comparator, 99640 um2 for the DAC and 5080 um2
-for the clamp.
+The top level is still a schematic: the nets between blocks carry estimated wire loads (spice/wires.sp), and no
+block placement or top-level routing is drawn. The drawn blocks take, as LVS reports their bounding boxes, 6505 um2
+for each OTA, 824 um2 for the bias block, 5905 um2 for the comparator, 99640 um2 for the DAC, 5080 um2 for the clamp,
+759 um2 for the reset switches, 439 um2 for each of the twelve ls_up and 50 um2 for ls_down, about 0.13 mm2 in
+all, against the 0.3 mm2 of core that the architecture (revision 3, Budgets) gives.
 
 The kit's mismatch model for the 5 V devices (nfet_g5v0d10v5 and pfet_g5v0d10v5) varies voff, nfactor and toxe with
 each device's area alone. It has no threshold-voltage term, and no gradient, well-proximity or stress term. The

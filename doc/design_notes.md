@@ -252,6 +252,9 @@ CDL.
 | fault_layout | the via loop over each pair strip's regions stops one short, leaving an outer drain off its line | lvs (comparator.toml) |
 | fault_layout | one unit of the threshold array's group of 16 drawn in the group of 8, the schematic unchanged | lvs (dac.toml) |
 | fault_layout | the links of the degeneration chain stop one short, leaving the last segment off | lvs (clamp.toml) |
+| fault_layout_ls_down | the via from ls_down's input line to the PMOS gate left out | lvs (comparator.toml) |
+| fault_layout_ls_up | the second latch PMOS given q in the column table, so its gate lands on its own drain's track | lvs (dac.toml) |
+| fault_layout_reset | the out2 line stops at the bypass resistor, leaving the long resistor open at out2 | lvs (dac.toml) |
 
 - **The logic fault was first not caught.** The testbench ended with $fatal on any failure, so under the fault the
   rtl bench's command exited with an error and printed no figure, which sign-off counts as a crash, not a catch (CI
@@ -473,3 +476,28 @@ during the work on commit 4cc23a3 and after it, unless another run is named.
   and level 9, where the mean of the 30 samples is -3.9 mV, against -10.85 mV at worst on the schematic (CI on commit
   6b63062). The comparator's and the DAC's own sign-offs end SIGNOFF OPEN, each on its one row, for the reason in the
   entry above.
+
+## Reset switches and level shifters drawn
+
+The reset switches, ls_up and ls_down are drawn by layout/reset.py, layout/ls_up.py and layout/ls_down.py, which
+makes every analog block drawn. Each is DRC clean in KLayout and Magic and matches its schematic (`signoff run
+--only drawn` of a scratch configuration with the one cell, then the DAC's and the comparator's configurations,
+during the work on commit 851fe17). The drawing helper's xhigh_resistor takes a width, for the reset block's 0.69 um
+resistors; the clamp and the OTA, drawn at 0.35 um, gave the same GDS (XOR of every layer empty).
+
+- **Two via2 pads 250 nm apart in ls_up.** The input inverter's NMOS (L = 1 um) and PMOS (L = 0.5 um) have their
+  drains on one line, so their gate lines stand 250 nm apart, and each dropped its own via2 onto the in track:
+  KLayout's via2.2 and m2.2 and Magic's met2.2 failed. Fix: where both gates of a column share a net, one met2 line
+  joins head to head and a single via2 takes it to the track.
+- **A via2 pad beside a rising line in the reset block.** The hold and recharge gate lines rise 475 nm from the
+  island and rc3 lines beside them, enough for two 320 nm lines but not for a via2's 370 nm met2 pad (130 nm against
+  met2.2's 140). Fix: each gate line steps 200 nm away from its neighbour at its track before the via2.
+- **Junctions as drawn.** The helper's contacted region gives a minimum device 0.189 um2 of drain where the schematics
+  carry 0.12 or 0.1218, and a 1 um device 0.45 against 0.29. The extracted netlists carry the drawn areas. At tt the
+  channel's rows moved little with the three blocks extracted: follower_pm 62.36 deg, wake_mismatch 3.22 mV against
+  3.28, powerdown_current 0.009 nA, rest1_droop 2.35 uV (sim follower_loop, wake, supply and droop at tt). ls_up's
+  delay rose from 8.11 to 13.04 ns at tt (sim ls_check tt), from its extracted wiring, 1.6 fF of it between in and in_b.
+- The three blocks have no configurations of their own yet: the lock holds no row for them, so each is checked where
+  a bench uses it, reset and ls_up in signoff/dac.toml and ls_down in signoff/comparator.toml, with a planted LVS
+  fault each (Planted faults), and simulated extracted in every bench of the channel. They stand on the open list.
+
