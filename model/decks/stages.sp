@@ -1,6 +1,12 @@
 Both channel stages in the external network, for each OTA's open-loop gain into its real load and the rest of out2
 .param vdd=2.8
 
+* OPERATING POINT
+* The islands and the clamp's degeneration chain are nearly floating at gmin 1e-15 S, and on some mismatch draws the
+* chain's resistor model overflows while the operating point is searched. A 1e15 Ohm shunt on every node, as in the
+* whole-circuit decks, keeps it in range.
+.option rshunt=1e15
+
 * SUPPLIES AND REFERENCE
 vbat vbat 0 {vdd}
 vref vref 0 {vdd}

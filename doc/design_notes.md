@@ -245,7 +245,7 @@ CDL.
 
 | fault | slip | caught by |
 |---|---|---|
-| fault_circuit | the recharge resistor of island 1 left out of the reset block | follower_pm |
+| fault_circuit | the recharge resistor of island 1 left out of the reset block, in its schematic and layout alike | follower_pm |
 | fault_circuit_model | two units of the threshold array's group of 8 given to the group of 16, in the DAC's schematic and layout alike | model_threshold_nominal |
 | fault_logic | hold opened one cycle before recharge at the end of the wake-up table | logic_bench |
 | fault_layout | the layout script's via loop stops one pull-up unit short, leaving it unconnected | lvs (ota.toml) |
@@ -497,6 +497,19 @@ resistors; the clamp and the OTA, drawn at 0.35 um, gave the same GDS (XOR of ev
   channel's rows moved little with the three blocks extracted: follower_pm 62.36 deg, wake_mismatch 3.22 mV against
   3.28, powerdown_current 0.009 nA, rest1_droop 2.35 uV (sim follower_loop, wake, supply and droop at tt). ls_up's
   delay rose from 8.11 to 13.04 ns at tt (sim ls_check tt), from its extracted wiring, 1.6 fF of it between in and in_b.
+- **The circuit fault stopped biting once the reset switches were drawn.** fault_circuit was a patch of spice/reset.sp
+  alone, and every bench now simulates the reset block from its layout, so follower_pm did not move under it (CI on
+  commit 431dff8). Fix: the patch leaves xp1 out of the schematic and the layout alike, joining the out1 and path1
+  lines where the resistor stood, so LVS still matches. follower_pm then reads 38.4 deg at tt against its 45 (sim
+  follower_loop tt on a patched copy).
+- **Three of the model's 60 stages runs reported an error.** In the CI run on commit 431dff8, the stages deck at tt
+  sample 16 and ss_cold samples 6 and 16 logged "out of range for ^" in the xhigh_po model of two clamp
+  degeneration segments while the operating point was searched. ngspice went on through gmin stepping and finished,
+  but model/bench.py refuses a deck whose log holds an error, so model_threshold had no value for those samples. The
+  same runs had no error on commit 851fe17. Extracted devices draw their mismatch in netlist order, so the new
+  blocks gave the clamp's segments other draws (not traced value by value). Fix: the stages deck puts the 1e15 Ohm
+  shunt of the whole-circuit decks on every node. Rerun by hand with signoff's ngspice settings, the three decks log
+  no error, and in them and one more sample at tt and ff_hot the rest of out1 and out2 moved by at most 0.35 uV.
 - The three blocks have no configurations of their own yet: the lock holds no row for them, so each is checked where
   a bench uses it, reset and ls_up in signoff/dac.toml and ls_down in signoff/comparator.toml, with a planted LVS
   fault each (Planted faults), and simulated extracted in every bench of the channel. They stand on the open list.
