@@ -43,7 +43,7 @@ def netlist_words(config):
     cells = setup["library"]["cells"]
     drawn = [entry["name"] for entry in setup.get("cell", []) if entry.get("layout")]
     schematic = [name for name in cells if name not in drawn]
-    extracted = f"{listing(drawn)} extracted"
+    extracted = "every block extracted" if config.stem == "swellsense" and not schematic else f"{listing(drawn)} extracted"
     # With every listed cell drawn, a deck that signoff still counts as on the schematic holds the kit's logic cells
     # (the sequencer's drivers and loads), which come from the kit's own netlists.
     undrawn = f"{listing(schematic)} schematic" if schematic else "kit logic cells from the kit's netlists"

@@ -27,13 +27,11 @@ are in `doc/design_notes.md`.
 ## Results
 
 The CI command (`make test`, run by .ci/run on a clean clone with ../shared beside it and an empty HOME) ran on
-commit f1d0a27 on 2026-12-24 from 00:56 to 01:14 UTC, 17 min 46 s of wall time on this 8-core machine against an
-aim of 25 minutes; that time is a benchmark figure of the run, not a timed test. It ended SIGNOFF PASS for swellsense,
-ota and clamp, and SIGNOFF OPEN for comparator and dac, whose one row each is open on signoff/pending only because
-its bench still uses blocks that are not drawn (ls_down, ls_up and the reset switches). The longest deck was the
-refresh bench, 350 to 367 s of ngspice at each corner, since the sequencer forces its refresh 2 s after the last
-one. Every row's figures are in the datasheet's results table. Only a last line of SIGNOFF PASS from `signoff run`
-is signed off.
+commit cde8d25 on 2026-12-24 from 03:41 to 04:04 UTC, 23 min 16 s of wall time on this 8-core machine against an
+aim of 25 minutes; that time is a benchmark figure of the run, not a timed test. It ended SIGNOFF PASS for
+swellsense, ota, comparator, dac and clamp. The longest deck was the refresh bench, 447 to 497 s of ngspice at each
+corner, since the sequencer forces its refresh 2 s after the last one. Every row's figures are in the datasheet's
+results table. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
 ## Set-up
 

@@ -113,7 +113,7 @@ The input threshold of code c is the amplitude of a 120 Hz sine at the electrode
 (VTH - Vout2 + Vos) / |H(120 Hz)|, where Vout2 is out2 at rest and Vos the comparator's offset, taken as its trip
 point less VTH. The specification's threshold is (c+1) VDD/(32 x 660), and the model's error stays within 15% of it
 plus 40 uV at every code (model_threshold_nominal 0.110 to 0.120, and model_threshold 0.278 to 0.284 at mean plus
-three sigma of 20 samples, CI command on commit f1d0a27).
+three sigma of 20 samples, CI command on commit cde8d25).
 
 The model (model/channel.py) computes the threshold of every code from parameters that block decks make at the same
 corner and mismatch sample: each OTA's open-loop gain into its real load (as a table over frequency), the DAC's step
@@ -138,12 +138,12 @@ On transistors, the sine_codes bench runs the whole circuit at codes 0, 7, 12 an
 one at 1.1 of the model's threshold at the corner. Every burst at 0.9 passed without a detect and every burst at 1.1
 raised one, at every corner. The table gives the model's threshold and the threshold that out2's own swing in the
 0.9 burst gives (VTH less out2's rest over that swing, times the burst's amplitude, without the comparator's
-offset), in uV, from the CI command on commit f1d0a27.
+offset), in uV, from the CI command on commit cde8d25.
 
 | code | tt, model | tt, transistors | tt, bracket | ss_cold, model | ss_cold, transistors | ss_cold, bracket | ff_hot, model | ff_hot, transistors | ff_hot, bracket |
 |---|---|---|---|---|---|---|---|---|---|
 | 0 | 125.4 | 130.5 | held | 91.5 | 93.0 | held | 125.6 | 131.3 | held |
-| 7 | 1037.0 | 1041.3 | held | 742.4 | 743.4 | held | 1042.2 | 1047.7 | held |
+| 7 | 1037.0 | 1041.3 | held | 742.4 | 743.4 | held | 1042.1 | 1047.7 | held |
 | 12 | 1688.2 | 1689.9 | held | 1207.2 | 1207.1 | held | 1696.8 | 1700.0 | held |
 | 15 | 2080.9 | 2076.6 | held | 1485.8 | 1484.5 | held | 2090.1 | 2089.0 | held |
 
@@ -203,15 +203,14 @@ figures named beside them; the total is the supply bench's.
 | stage-2 clamp | 11 nA | clamp_check (clamp_bias) |
 | level shifters, DAC and leakage | under 10 nA | ls_check |
 | one refresh with its boost | about 2.2 uA for 1.1 to 2 ms, 4.4 nC, plus up to 1.2 nC onto an island: about 5 nA at one refresh a second, 90 to 110 nA in a 50 ms window that holds one | supply |
-| supply bench, 110 ms active holding two refreshes | 300.8 nA (CI command on commit f1d0a27) | active_current |
+| supply bench, 110 ms active holding two refreshes | 300.8 nA (CI command on commit cde8d25) | active_current |
 
 ## Characteristics
 
 Figures from the CI command (`make test`: `signoff run` of the channel's configuration and of each drawn block's own)
-on commit f1d0a27, 2026-12-24, from 00:56 to 01:14 UTC. tt is 2.8 V and 27 C; ss_cold is 2.0 V and 0 C with high
-passives; ff_hot is 2.8 V and 70 C with low passives. The OTA, the bias block, the comparator, the DAC and the clamp
-are simulated from their extracted layouts (capacitance only) in every bench; the reset switches and the level
-shifters from their schematics.
+on commit cde8d25, 2026-12-24, from 03:41 to 04:04 UTC. tt is 2.8 V and 27 C; ss_cold is 2.0 V and 0 C with high
+passives; ff_hot is 2.8 V and 70 C with low passives. Every analog block is simulated from its extracted layout
+(capacitance only) in every bench.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -231,74 +230,74 @@ a3e6c57.
 
 <!-- results table: written by scripts/results_table.py -->
 
-Every row at every corner that binds it, from the CI command (.ci/run on a clean clone) on commit f1d0a27 (2026-12-24, 00:56 to 01:14 UTC), which ended SIGNOFF PASS for swellsense, ota and clamp and SIGNOFF OPEN for comparator and dac, whose one row each is open only because its bench uses blocks not drawn yet. A blank cell is a corner that the row does not bind; two figures are the least and greatest of that corner's cases or the mean less and plus three sigma of its mismatch samples.
+Every row at every corner that binds it, from the CI command (.ci/run on a clean clone) on commit cde8d25 (2026-12-24, 03:41 to 04:04 UTC), which ended SIGNOFF PASS for swellsense, ota, comparator, dac and clamp. A blank cell is a corner that the row does not bind; two figures are the least and greatest of that corner's cases or the mean less and plus three sigma of its mismatch samples.
 
 | row | figure | unit | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|---|
-| active_current | battery-rail current when active, including the DAC refresh, extracted OTAs, reference and logic rail excluded | nA | 300.8 |  |  | at most 400 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| powerdown_current | battery-rail current in power-down, transistors | nA |  |  | 0.1568 | at most 10 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| wake_time | release of power-down to ready, with each OTA output within 5 mV of rest, transistors | ms | 9.242 | 9.242 | 9.242 | at most 10 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| quiet_until_ready | output edges (detect, or ready falling) before ready rises |  | 0 | 0 | 0 | at most 0 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| triangle_detect | of three 1.0 mV standard triangles (2 ms rise, 13 ms fall) at code 0, those detected; whole circuit, extracted OTAs |  | 3 | 3 | 3 | at least 3 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| comparator_offset | comparator input offset, untrimmed, mean and three sigma of fixed-seed mismatch, at threshold levels across the input range, 3sigma of 30 samples | mV | -13.62 to 6.859 | -12.87 to 10.95 | -13.88 to 6.081 | -15 to 15 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| ota_phase_margin | OTA phase margin at a closed-loop gain of 20 into 50 pF, extracted | deg | 60.75 | 62.62 | 58.67 | at least 50 | OTA, bias, comparator, DAC and clamp extracted |
-| stage1_phase_margin | first-stage loop phase margin at its gain of 33 with its real load | deg | 87.57 | 86.83 | 88.1 | at least 50 | OTA, bias, comparator, DAC and clamp extracted |
-| model_threshold | model, untrimmed: worst code's \|threshold - (c+1)*VDD/(32*660)\| over 15% of that plus 40 uV, 3sigma of 20 samples |  | -0.008822 to 0.2836 | -0.03513 to 0.2778 | -0.0429 to 0.2788 | at most 1 | model, from block decks (OTA, bias, comparator, DAC and clamp extracted) |
-| model_agreement | model against transistors on the code-0 standard-triangle threshold | % | 1.25 | 1.25 | 1.25 | at most 10 | model and whole circuit (OTA, bias, comparator, DAC and clamp extracted) |
-| function_typical | whole circuit on transistors at code 15: 1.0 mV triangles ignored, 6.4 mV triangles detected |  | 0 |  |  | at most 0 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
+| active_current | battery-rail current when active, including the DAC refresh, extracted OTAs, reference and logic rail excluded | nA | 300.8 |  |  | at most 400 | every block extracted, kit logic cells from the kit's netlists |
+| powerdown_current | battery-rail current in power-down, transistors | nA |  |  | 0.157 | at most 10 | every block extracted, kit logic cells from the kit's netlists |
+| wake_time | release of power-down to ready, with each OTA output within 5 mV of rest, transistors | ms | 9.242 | 9.242 | 9.242 | at most 10 | every block extracted, kit logic cells from the kit's netlists |
+| quiet_until_ready | output edges (detect, or ready falling) before ready rises |  | 0 | 0 | 0 | at most 0 | every block extracted, kit logic cells from the kit's netlists |
+| triangle_detect | of three 1.0 mV standard triangles (2 ms rise, 13 ms fall) at code 0, those detected; whole circuit, extracted OTAs |  | 3 | 3 | 3 | at least 3 | every block extracted, kit logic cells from the kit's netlists |
+| comparator_offset | comparator input offset, untrimmed, mean and three sigma of fixed-seed mismatch, at threshold levels across the input range, 3sigma of 30 samples | mV | -13.62 to 6.858 | -12.87 to 10.95 | -13.88 to 6.082 | -15 to 15 | every block extracted, kit logic cells from the kit's netlists |
+| ota_phase_margin | OTA phase margin at a closed-loop gain of 20 into 50 pF, extracted | deg | 60.75 | 62.62 | 58.67 | at least 50 | every block extracted |
+| stage1_phase_margin | first-stage loop phase margin at its gain of 33 with its real load | deg | 87.57 | 86.83 | 88.1 | at least 50 | every block extracted |
+| model_threshold | model, untrimmed: worst code's \|threshold - (c+1)*VDD/(32*660)\| over 15% of that plus 40 uV, 3sigma of 20 samples |  | -0.008819 to 0.2836 | -0.03513 to 0.2778 | -0.0429 to 0.2789 | at most 1 | model, from block decks (every block extracted) |
+| model_agreement | model against transistors on the code-0 standard-triangle threshold | % | 1.25 | 1.25 | 1.25 | at most 10 | model and whole circuit (every block extracted) |
+| function_typical | whole circuit on transistors at code 15: 1.0 mV triangles ignored, 6.4 mV triangles detected |  | 0 |  |  | at most 0 | every block extracted, kit logic cells from the kit's netlists |
 | logic_bench | self-checking sequencer bench against its reference model, Icarus |  | 0 |  |  | at most 0 | RTL in Icarus |
 | logic_reset | sequencer outputs that are unknown after reset, Icarus |  | 0 |  |  | at most 0 | RTL in Icarus |
 | flow_slack_slow | worst setup or hold slack of the routed sequencer at the slow corner, 5% derate | ns | 0.6072 |  |  | at least 0 | routed sequencer (OpenROAD) |
 | flow_slack_fast | worst setup or hold slack of the routed sequencer at the fast corner, 5% derate | ns | 0.1504 |  |  | at least 0 | routed sequencer (OpenROAD) |
 | flow_violations | routing and DRC violations of the routed sequencer |  | 0 |  |  | at most 0 | routed sequencer (OpenROAD) |
-| noise | electrode-referred noise from 70 to 200 Hz, estimated from .noise | uVrms | 8.653 | 8.279 | 9.798 | at most 12 (stretch) | OTA, bias, comparator, DAC and clamp extracted |
-| comparator_delay | comparator delay for a 100 mV step with 15 mV overdrive | us | 30.26 | 40.03 | 28.44 | at most 40 (stretch) | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| refresh_quiet | detects raised across refreshes while active at code 0: two seconds of silent electrode, a refresh forced under interference, a refresh after detect falls |  | 0 | 0 | 0 | at most 0 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| refresh_rest | out2 distance from vrest2 at the end of the blind window of each refresh while active | mV | 1.245 | 1.409 | 1.513 | at most 5 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| refresh_cases | refresh bench cases that did not happen as planned: the forced refresh at 2 s with detect high, and the refresh after detect falls |  | 0 | 0 | 0 | at most 0 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| rest_step | largest step of either rest plate while the amplifier is live, through a 1 ms high-pass, silent electrode, from 20 ms after each refresh | uV | 0.02148 | 0.01386 | 0.06354 | at most 80 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| sine_brackets | codes 0, 7, 12 and 15 whose 120 Hz sine burst at 0.9 of the model's threshold raised detect or whose burst at 1.1 did not, whole circuit on transistors |  | 0 | 0 | 0 | at most 0 | model and whole circuit (OTA, bias, comparator, DAC and clamp extracted) |
-| wake_mismatch | largest distance of either OTA output from its rest plate from ready to 20 ms after the wake-up, mean and three sigma of fixed-seed mismatch, 3sigma of 8 samples | mV | -0.5136 to 3.277 |  |  | at most 5 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| wake_battery_step | release of power-down to ready, outputs within 5 mV of rest, after the battery rose by 10 mV since the last refresh | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| wake_out2_high | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out2 at the high rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| wake_out1_low | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out1 at the low rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| wake_out1_high | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out1 at the high rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| follower_pm_boost | OTA 1 loop phase margin as a follower on island 1 with C1 through the recharge path, boosted bias (coarse recharge) | deg | 84.65 | 87.27 | 82.21 | at least 45 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| follower_pm | OTA 1 loop phase margin as a follower on island 1 with C1 through the recharge path, normal bias (fine recharge) | deg | 62.36 | 65.81 | 59.32 | at least 45 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| follower2_pm_boost | OTA 2 loop phase margin as a follower on island 2 with C3 through the recharge path, the 50 pF load and R3, R4, boosted bias (coarse recharge) | deg | 60.49 | 57.51 | 61.12 | at least 45 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| follower2_pm | OTA 2 loop phase margin as a follower on island 2 with C3 through the recharge path, the 50 pF load and R3, R4, normal bias (fine recharge) | deg | 57.64 | 58.52 | 56.92 | at least 45 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| bias_vbp_normal | current of a unit PMOS copy of vbp at normal bias, 20 nA reference | nA | 23.03 | 20.62 | 23.19 | 15 to 25 | OTA, bias, comparator, DAC and clamp extracted |
-| bias_vbn_normal | current of a unit NMOS copy of vbn at normal bias, 20 nA reference | nA | 22.97 | 20.18 | 23.26 | 15 to 25 | OTA, bias, comparator, DAC and clamp extracted |
-| bias_vbp_boost | current of a unit PMOS copy of vbp with boost high, 20 nA reference | nA | 218.6 | 200.2 | 220.1 | 150 to 250 | OTA, bias, comparator, DAC and clamp extracted |
-| bias_vbn_boost | current of a unit NMOS copy of vbn with boost high, 20 nA reference | nA | 218.1 | 197 | 220.2 | 150 to 250 | OTA, bias, comparator, DAC and clamp extracted |
-| bias_boost_end | fall of boost to vbp within 5% of its normal current; two clock cycles, so the lines are back before the tie opens | us | 14.03 | 16.1 | 12.51 | at most 61 | OTA, bias, comparator, DAC and clamp extracted |
-| bias_powerdown | battery current of the bias block in power-down, 1% of the power-down budget | pA | 0.09583 | 0.1221 | 0.9569 | at most 100 | OTA, bias, comparator, DAC and clamp extracted |
-| ls_up_delay | slowest of ls_up's four output edges into 0.1 pF, from a kit buffer on VDDL; the delay grows steeply as the pull-downs lose their margin over the latch loads | ns | 8.11 | 15.88 | 7.59 | at most 100 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| ls_up_swing | largest distance of ls_up's outputs from VBAT or VSS when settled, either state | mV | 3.39e-08 | 3.541e-08 | 3.544e-07 | at most 10 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| ls_up_leakage | static VBAT current of one ls_up, worse state; twelve shifters take at most 12% of the power-down budget | pA | 0.4742 | 0.0342 | 11.44 | at most 100 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| ls_down_delay | slower of ls_down's two edges from its VBAT-swing input, into a kit inverter | ns | 0.9 | 2.46 | 0.68 | at most 100 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| ls_down_swing | largest distance of ls_down's output from VDDL or VSS when settled, either state | mV | 2.055e-08 | 2.866e-08 | 4.3e-08 | at most 10 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| seq_settle | clock cycles from hold opening to ready, at the kit buffers' outputs under d_cosim; at least 99 (3.02 ms) | cycles | 99 | 99 | 99 | at least 98.5 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| seq_boost_before_tie | clock cycles from the end of the boost to the tie opening, at the kit buffers' outputs; the boost must end first | cycles | 2 | 2 | 2 | at least 0.5 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| seq_recharge_before_hold | clock cycles from recharge opening to hold opening, at the kit buffers' outputs; recharge must open first | cycles | 1 | 1 | 1 | at least 0.5 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| seq_threshold_code | threshold code on t[4:0] after a wake-up at c = 5 (6 expected), a check of d_cosim's port and bit order |  | 6 | 6 | 6 | 5.5 to 6.5 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| seq_detect | clock cycles from the comparator's rise to detect, two synchroniser edges and the output delay | cycles | 3.639 | 3.639 | 3.639 | 2 to 4 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| rest1_level | vrest1 over VBAT after a wake-up refresh, level 8 within half a level, DAC with the gate loads of both OTAs and the comparator |  | 0.2503 | 0.2506 | 0.2533 | 0.234 to 0.266 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| rest2_level | vrest2 over VBAT after a wake-up refresh, level 8 within half a level, DAC with the gate loads of both OTAs and the comparator |  | 0.2527 | 0.2516 | 0.2549 | 0.234 to 0.266 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| rest1_droop | vrest1 change over one second of holding after a refresh, DAC with its real drivers | uV | 2.342 |  | 61.11 | -80 to 80 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| rest_droop | vrest2 change over one second of holding after a refresh, DAC with its real drivers | uV | 1.022 |  | -4.408 | -80 to 80 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| threshold_droop | VTH - vrest2 change over one second of holding after a refresh | uV | -0.05983 |  | 2.311 | -1000 to 1000 | OTA, bias, comparator, DAC and clamp extracted, reset, ls_up and ls_down schematic |
-| model_threshold_nominal | model at the nominal draw: worst code's \|threshold - (c+1)*VDD/(32*660)\| over 15% of that plus 40 uV; model_threshold holds its mismatch spread |  | 0.1202 | 0.1099 | 0.1168 | at most 1 | model, from block decks (OTA, bias, comparator, DAC and clamp extracted) |
-| clamp_leakage | current the clamp takes from in2 at rest, channel and junctions, in2 and out2 at VREST2 | pA | 0.004641 | 0.002009 | 0.443 | -20 to 20 | OTA, bias, comparator, DAC and clamp extracted |
-| clamp_out2_low | lowest out2 under a 120 Hz sine whose linear swing is half of VBAT below rest, clamp conducting | V | 0.04406 | 0.06403 | 0.07678 | 0.03 to 0.15 | OTA, bias, comparator, DAC and clamp extracted |
-| clamp_in2_departure | largest distance of in2 from VREST2 under the same sine, so OTA 2 stays in its loop | mV | 3.765 | 3.111 | 3.76 | at most 5 | OTA, bias, comparator, DAC and clamp extracted |
-| clamp_bias | clamp battery current at rest | nA | 11.27 | 10.17 | 11.53 | 5 to 15 | OTA, bias, comparator, DAC and clamp extracted |
-| stage2_pm_rest | stage-2 loop phase margin at rest with the clamp on in2 | deg | 60.91 | 61.84 | 58.78 | at least 50 | OTA, bias, comparator, DAC and clamp extracted |
-| stage2_pm_clamped | stage-2 loop phase margin with the sine's peak input current held on in2 and the clamp conducting; the clamp's own conductance raises the feedback factor, so this margin sits below the OTA's | deg | 25.91 | 35.66 | 23.95 | at least 20 | OTA, bias, comparator, DAC and clamp extracted |
-| clamp_peak | positive peak of out2 over its linear value under a 120 Hz sine whose linear swing is half of VBAT below rest, stage 2 with its clamp |  | 0.998 | 0.9974 | 0.9981 | at least 0.98 | OTA, bias, comparator, DAC and clamp extracted |
+| noise | electrode-referred noise from 70 to 200 Hz, estimated from .noise | uVrms | 8.653 | 8.279 | 9.798 | at most 12 (stretch) | every block extracted |
+| comparator_delay | comparator delay for a 100 mV step with 15 mV overdrive | us | 30.26 | 40.03 | 28.44 | at most 40 (stretch) | every block extracted, kit logic cells from the kit's netlists |
+| refresh_quiet | detects raised across refreshes while active at code 0: two seconds of silent electrode, a refresh forced under interference, a refresh after detect falls |  | 0 | 0 | 0 | at most 0 | every block extracted, kit logic cells from the kit's netlists |
+| refresh_rest | out2 distance from vrest2 at the end of the blind window of each refresh while active | mV | 1.203 | 1.37 | 1.471 | at most 5 | every block extracted, kit logic cells from the kit's netlists |
+| refresh_cases | refresh bench cases that did not happen as planned: the forced refresh at 2 s with detect high, and the refresh after detect falls |  | 0 | 0 | 0 | at most 0 | every block extracted, kit logic cells from the kit's netlists |
+| rest_step | largest step of either rest plate while the amplifier is live, through a 1 ms high-pass, silent electrode, from 20 ms after each refresh | uV | 0.02149 | 0.01404 | 0.06249 | at most 80 | every block extracted, kit logic cells from the kit's netlists |
+| sine_brackets | codes 0, 7, 12 and 15 whose 120 Hz sine burst at 0.9 of the model's threshold raised detect or whose burst at 1.1 did not, whole circuit on transistors |  | 0 | 0 | 0 | at most 0 | model and whole circuit (every block extracted) |
+| wake_mismatch | largest distance of either OTA output from its rest plate from ready to 20 ms after the wake-up, mean and three sigma of fixed-seed mismatch, 3sigma of 8 samples | mV | -0.5015 to 3.225 |  |  | at most 5 | every block extracted, kit logic cells from the kit's netlists |
+| wake_battery_step | release of power-down to ready, outputs within 5 mV of rest, after the battery rose by 10 mV since the last refresh | ms | 9.233 | 9.233 | 9.233 | at most 10 | every block extracted, kit logic cells from the kit's netlists |
+| wake_out2_high | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out2 at the high rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | every block extracted, kit logic cells from the kit's netlists |
+| wake_out1_low | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out1 at the low rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | every block extracted, kit logic cells from the kit's netlists |
+| wake_out1_high | release of power-down to ready, outputs within 5 mV of rest, after a power-down that began with out1 at the high rail | ms | 9.233 | 9.233 | 9.233 | at most 10 | every block extracted, kit logic cells from the kit's netlists |
+| follower_pm_boost | OTA 1 loop phase margin as a follower on island 1 with C1 through the recharge path, boosted bias (coarse recharge) | deg | 84.65 | 87.27 | 82.21 | at least 45 | every block extracted |
+| follower_pm | OTA 1 loop phase margin as a follower on island 1 with C1 through the recharge path, normal bias (fine recharge) | deg | 62.36 | 65.81 | 59.32 | at least 45 | every block extracted |
+| follower2_pm_boost | OTA 2 loop phase margin as a follower on island 2 with C3 through the recharge path, the 50 pF load and R3, R4, boosted bias (coarse recharge) | deg | 60.49 | 57.5 | 61.12 | at least 45 | every block extracted |
+| follower2_pm | OTA 2 loop phase margin as a follower on island 2 with C3 through the recharge path, the 50 pF load and R3, R4, normal bias (fine recharge) | deg | 57.64 | 58.51 | 56.92 | at least 45 | every block extracted |
+| bias_vbp_normal | current of a unit PMOS copy of vbp at normal bias, 20 nA reference | nA | 23.03 | 20.62 | 23.19 | 15 to 25 | every block extracted |
+| bias_vbn_normal | current of a unit NMOS copy of vbn at normal bias, 20 nA reference | nA | 22.97 | 20.18 | 23.26 | 15 to 25 | every block extracted |
+| bias_vbp_boost | current of a unit PMOS copy of vbp with boost high, 20 nA reference | nA | 218.6 | 200.2 | 220.1 | 150 to 250 | every block extracted |
+| bias_vbn_boost | current of a unit NMOS copy of vbn with boost high, 20 nA reference | nA | 218.1 | 197 | 220.2 | 150 to 250 | every block extracted |
+| bias_boost_end | fall of boost to vbp within 5% of its normal current; two clock cycles, so the lines are back before the tie opens | us | 14.03 | 16.1 | 12.51 | at most 61 | every block extracted |
+| bias_powerdown | battery current of the bias block in power-down, 1% of the power-down budget | pA | 0.09583 | 0.1221 | 0.9569 | at most 100 | every block extracted |
+| ls_up_delay | slowest of ls_up's four output edges into 0.1 pF, from a kit buffer on VDDL; the delay grows steeply as the pull-downs lose their margin over the latch loads | ns | 13.04 | 26.69 | 12.09 | at most 100 | every block extracted, kit logic cells from the kit's netlists |
+| ls_up_swing | largest distance of ls_up's outputs from VBAT or VSS when settled, either state | mV | 3.393e-08 | 3.541e-08 | 3.616e-07 | at most 10 | every block extracted, kit logic cells from the kit's netlists |
+| ls_up_leakage | static VBAT current of one ls_up, worse state; twelve shifters take at most 12% of the power-down budget | pA | 0.4743 | 0.03437 | 11.46 | at most 100 | every block extracted, kit logic cells from the kit's netlists |
+| ls_down_delay | slower of ls_down's two edges from its VBAT-swing input, into a kit inverter | ns | 1.15 | 3.07 | 0.9 | at most 100 | every block extracted, kit logic cells from the kit's netlists |
+| ls_down_swing | largest distance of ls_down's output from VDDL or VSS when settled, either state | mV | 2.058e-08 | 2.866e-08 | 5.018e-08 | at most 10 | every block extracted, kit logic cells from the kit's netlists |
+| seq_settle | clock cycles from hold opening to ready, at the kit buffers' outputs under d_cosim; at least 99 (3.02 ms) | cycles | 99 | 99 | 99 | at least 98.5 | every block extracted, kit logic cells from the kit's netlists |
+| seq_boost_before_tie | clock cycles from the end of the boost to the tie opening, at the kit buffers' outputs; the boost must end first | cycles | 2 | 2 | 2 | at least 0.5 | every block extracted, kit logic cells from the kit's netlists |
+| seq_recharge_before_hold | clock cycles from recharge opening to hold opening, at the kit buffers' outputs; recharge must open first | cycles | 1 | 1 | 1 | at least 0.5 | every block extracted, kit logic cells from the kit's netlists |
+| seq_threshold_code | threshold code on t[4:0] after a wake-up at c = 5 (6 expected), a check of d_cosim's port and bit order |  | 6 | 6 | 6 | 5.5 to 6.5 | every block extracted, kit logic cells from the kit's netlists |
+| seq_detect | clock cycles from the comparator's rise to detect, two synchroniser edges and the output delay | cycles | 3.639 | 3.639 | 3.639 | 2 to 4 | every block extracted, kit logic cells from the kit's netlists |
+| rest1_level | vrest1 over VBAT after a wake-up refresh, level 8 within half a level, DAC with the gate loads of both OTAs and the comparator |  | 0.2503 | 0.2506 | 0.2533 | 0.234 to 0.266 | every block extracted |
+| rest2_level | vrest2 over VBAT after a wake-up refresh, level 8 within half a level, DAC with the gate loads of both OTAs and the comparator |  | 0.2527 | 0.2516 | 0.2549 | 0.234 to 0.266 | every block extracted |
+| rest1_droop | vrest1 change over one second of holding after a refresh, DAC with its real drivers | uV | 2.35 |  | 61.1 | -80 to 80 | every block extracted |
+| rest_droop | vrest2 change over one second of holding after a refresh, DAC with its real drivers | uV | 1.021 |  | -4.425 | -80 to 80 | every block extracted |
+| threshold_droop | VTH - vrest2 change over one second of holding after a refresh | uV | -0.06508 |  | 2.337 | -1000 to 1000 | every block extracted |
+| model_threshold_nominal | model at the nominal draw: worst code's \|threshold - (c+1)*VDD/(32*660)\| over 15% of that plus 40 uV; model_threshold holds its mismatch spread |  | 0.1202 | 0.1099 | 0.1168 | at most 1 | model, from block decks (every block extracted) |
+| clamp_leakage | current the clamp takes from in2 at rest, channel and junctions, in2 and out2 at VREST2 | pA | 0.004641 | 0.002009 | 0.443 | -20 to 20 | every block extracted |
+| clamp_out2_low | lowest out2 under a 120 Hz sine whose linear swing is half of VBAT below rest, clamp conducting | V | 0.04406 | 0.06403 | 0.07678 | 0.03 to 0.15 | every block extracted |
+| clamp_in2_departure | largest distance of in2 from VREST2 under the same sine, so OTA 2 stays in its loop | mV | 3.765 | 3.111 | 3.76 | at most 5 | every block extracted |
+| clamp_bias | clamp battery current at rest | nA | 11.27 | 10.17 | 11.53 | 5 to 15 | every block extracted |
+| stage2_pm_rest | stage-2 loop phase margin at rest with the clamp on in2 | deg | 60.91 | 61.84 | 58.78 | at least 50 | every block extracted |
+| stage2_pm_clamped | stage-2 loop phase margin with the sine's peak input current held on in2 and the clamp conducting; the clamp's own conductance raises the feedback factor, so this margin sits below the OTA's | deg | 25.91 | 35.66 | 23.95 | at least 20 | every block extracted |
+| clamp_peak | positive peak of out2 over its linear value under a 120 Hz sine whose linear swing is half of VBAT below rest, stage 2 with its clamp |  | 0.998 | 0.9974 | 0.9981 | at least 0.98 | every block extracted |
 | ota: phase_margin | OTA phase margin at a closed-loop gain of 20 into 50 pF, extracted | deg | 60.75 | 62.62 | 58.67 | at least 50 | OTA and bias extracted |
-| comparator: offset | comparator input offset, untrimmed, mean and three sigma of fixed-seed mismatch, at threshold levels across the input range, extracted, 3sigma of 30 samples | mV | -13.62 to 6.859 | -12.87 to 10.95 | -13.88 to 6.079 | -15 to 15 | comparator, OTA and bias extracted, ls_down schematic |
-| dac: levels | largest distance of vrest1, vrest2 and VTH from levels 8, 8 and 9+c, in steps of VBAT/32, after a refresh at code c, extracted, with the gate loads of both OTAs and the comparator | LSB | 0.08657 to 0.08723 | 0.05077 to 0.09627 | 0.1579 to 0.1586 | at most 0.5 | DAC, OTA, bias and comparator extracted, reset and ls_up schematic |
+| comparator: offset | comparator input offset, untrimmed, mean and three sigma of fixed-seed mismatch, at threshold levels across the input range, extracted, 3sigma of 30 samples | mV | -13.62 to 6.858 | -12.87 to 10.95 | -13.88 to 6.082 | -15 to 15 | comparator, OTA, bias and ls_down extracted |
+| dac: levels | largest distance of vrest1, vrest2 and VTH from levels 8, 8 and 9+c, in steps of VBAT/32, after a refresh at code c, extracted, with the gate loads of both OTAs and the comparator | LSB | 0.08657 to 0.08723 | 0.05077 to 0.09626 | 0.1579 to 0.1586 | at most 0.5 | DAC, OTA, bias, comparator, reset and ls_up extracted |
 | clamp: stage2_clamped_margin | stage-2 loop phase margin with a code-15 sine's peak input current held on in2 and the drawn clamp conducting, R3, R4 and 50 pF as in the channel | deg | 25.91 | 35.66 | 23.95 | at least 20 | clamp, OTA and bias extracted |
 
 <!-- end of results table -->
@@ -329,10 +328,9 @@ Every curve is drawn by `make plots` (scripts/plots.py) on commit a3e6c57, from 
 
 Every analog block is drawn, each by a klayout.db script in layout/ over one small drawing helper
 (layout/drawing.py), and each passes KLayout's and Magic's DRC and matches its schematic in netgen. Areas are the
-bounding boxes that signoff's LVS reports; wiring is the capacitance of the extracted netlist (capacitance only). The
-figures of the first five blocks are from the sign-off of each block's own configuration in the CI command on commit
-f1d0a27; those of the reset switches and the level shifters, which are checked in the DAC's and the comparator's
-configurations, from the CI command on commit CI_COMMIT.
+bounding boxes that signoff's LVS reports; wiring is the capacitance of the extracted netlist (capacitance only), from
+the CI command on commit cde8d25: each of the first five from its own configuration, and the reset switches and the
+level shifters from the DAC's and the comparator's configurations, which check them.
 
 | block | script | size (um) | area (um2) | extracted wiring (fF) |
 |---|---|---|---|---|

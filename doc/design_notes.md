@@ -513,4 +513,13 @@ resistors; the clamp and the OTA, drawn at 0.35 um, gave the same GDS (XOR of ev
 - The three blocks have no configurations of their own yet: the lock holds no row for them, so each is checked where
   a bench uses it, reset and ls_up in signoff/dac.toml and ls_down in signoff/comparator.toml, with a planted LVS
   fault each (Planted faults), and simulated extracted in every bench of the channel. They stand on the open list.
+- **CI with every block drawn.** .ci/run on a clean clone of commit 431dff8 (03:08 to 03:31 UTC) ended SIGNOFF PASS
+  for ota, comparator, dac and clamp and SIGNOFF FAIL for swellsense, on the two entries above. After their fixes,
+  .ci/run on a clean clone of commit cde8d25 (03:41 to 04:04 UTC) took 23 min 16 s and ended SIGNOFF PASS for all
+  five configurations. The channel's sign-off spent 1036 s on its rows and 97 s on its faults. The refresh bench,
+  still the longest deck, took 447 to 497 s at each corner against 350 to 367 s in the CI run on commit f1d0a27. Run
+  alone at tt beside one other deck, it took 394 s on commit 431dff8 and 354 s on commit 851fe17, so the three
+  extracted blocks cost it about 11% and the rest of the rise is load. ls_up_delay rose to 26.69 ns at ss_cold
+  (15.88 on the schematic) against its 100, and the droop rows read 61.1, -4.43 and 2.34 uV at ff_hot against 80, 80
+  and 1000.
 
