@@ -102,7 +102,6 @@ def pmos_side():
     bottom, vbp_diode, copy, top = column
     inner = extent_of([clamp, *column]).enlarged(RING_GAP, RING_GAP)
     outer = ring(drawing, inner, "n")
-    drawing.box("nwell", outer.enlarged(WELL_OVERLAP, WELL_OVERLAP))
 
     # Dummies and sources on vbat
     for dummy in (bottom, top):

@@ -66,7 +66,6 @@ def current_source():
     stack = Strip(drawing, 0, 0, 2, ["vbat", Gate(8, "vbp"), None, Gate(8, "vbp"), "gate"], "p")
     inner = stack.box.enlarged(RING_GAP, RING_GAP)
     outer = ring(drawing, inner, "n")
-    drawing.box("nwell", outer.enlarged(WELL_OVERLAP, WELL_OVERLAP))
     to_ring(drawing, stack.straps[0], inner, "bottom")
 
     bar = sum(stack.heads[1:], stack.heads[0]).center()

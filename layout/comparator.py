@@ -33,8 +33,6 @@ def pair_row(kind, sides, source, body):
     right_dummy = Strip(drawing, right.x1 + STRIP_GAP, 0, FINGER, [body, Gate(FINGER, body, "bottom"), body], kind)
     inner = extent_of([left_dummy, left, right, right_dummy]).enlarged(RING_GAP, RING_GAP)
     outer = ring(drawing, inner, "n" if kind == "p" else "p")
-    if kind == "p":
-        drawing.box("nwell", outer.enlarged(WELL_OVERLAP, WELL_OVERLAP))
 
     # Dummies on the body
     left_dummy.tie(drawing)
@@ -86,8 +84,6 @@ def unit_column(kind, lower, mirror, nets, lines, raised=()):
     column = units(drawing, 0, 0, width, length, roles, nets, kind, pitch)
     inner = extent_of(column).enlarged(RING_GAP, RING_GAP)
     outer = ring(drawing, inner, "p" if kind == "n" else "n")
-    if kind == "p":
-        drawing.box("nwell", outer.enlarged(WELL_OVERLAP, WELL_OVERLAP))
     for dummy in (column[0], column[-1]):
         dummy.tie(drawing)
 
@@ -178,7 +174,6 @@ def small_devices():
     switches = Strip(drawing, source.x1 - 4 * CONTACTED - nm(4.5), 9500, 0.42, items, "p")
     inner = extent_of([tail_low, tail_high, source, driver, switches]).enlarged(RING_GAP, RING_GAP)
     pmos_outer = ring(drawing, inner, "n")
-    drawing.box("nwell", pmos_outer.enlarged(WELL_OVERLAP, WELL_OVERLAP))
     for strip in (tail_low, source, driver):
         to_ring(drawing, strip.straps[0], inner, "left")
     to_ring(drawing, switches.straps[1], inner, "top")

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from drawing import CONTACTED, RING_GAP, TAP, WELL_OVERLAP, Gate, Group, Strip, draw_cell, extent_of, mim, ring, to_ring
+from drawing import CONTACTED, RING_GAP, TAP, Gate, Group, Strip, draw_cell, extent_of, mim, ring, to_ring
 
 # ARRAY GRID
 UNIT = 22200
@@ -194,7 +194,6 @@ def drivers():
     left, right = VSS_DROP - 1500, devices.right + RING_GAP
     inner_p = db.Box(left, devices.bottom - RING_GAP, right, HOLD_HIGH + 160 + RING_GAP)
     outer_p = ring(drawing, inner_p, "n")
-    drawing.box("nwell", outer_p.enlarged(WELL_OVERLAP, WELL_OVERLAP))
     devices = extent_of(nmos)
     inner_n = db.Box(left, devices.bottom - RING_GAP, right, devices.top + RING_GAP)
     outer_n = ring(drawing, inner_n, "p")

@@ -193,6 +193,7 @@ def diode(drawing, strap, head):
 
 
 def ring(drawing, inner, kind):
+    """A tap ring of kind round inner, on an n-well when it is an n-tap."""
     outer = inner.enlarged(TAP, TAP)
     frame = db.Region(outer) - db.Region(inner)
     drawing.shapes["tap"] += frame
@@ -206,6 +207,8 @@ def ring(drawing, inner, kind):
     edge = (TAP - CUT) // 2
     drawing.shapes["li"] += db.Region(outer.enlarged(-edge, -edge)) - db.Region(inner.enlarged(edge, edge))
     drawing.shapes["met1"] += frame
+    if kind == "n":
+        drawing.box("nwell", outer.enlarged(WELL_OVERLAP, WELL_OVERLAP))
     return outer
 
 

@@ -5,41 +5,28 @@ from drawing import RING_GAP, TAP, WELL_OVERLAP, Gate, Group, Strip, draw_cell, 
 WELL_SPACE = 1500  # p-tap ring to n-well, as in the bias block
 
 
-# NMOS
-def pull_down():
+# DEVICES
+def device(kind, width, length, supply):
+    """The NMOS (gate head up) or the PMOS (gate head down) in a tap ring of its own, its source tied to the ring's
+    far edge."""
     group = Group()
     drawing, terminals = group.drawing, group.terminals
-    device = Strip(drawing, 0, 0, 0.42, ["vss", Gate(1, "in"), "out"], "n")
-    inner = device.box.enlarged(RING_GAP, RING_GAP)
-    outer = ring(drawing, inner, "p")
-    to_ring(drawing, device.straps[0], inner, "bottom")
-    terminals["in"] = device.heads[0].center()
-    terminals["out"] = device.straps[1].center()
-    terminals["vss"] = db.Point(outer.left + TAP // 2, outer.center().y)
-    terminals["outer"] = outer
-    return group
-
-
-# PMOS
-def pull_up():
-    group = Group()
-    drawing, terminals = group.drawing, group.terminals
-    device = Strip(drawing, 0, 0, 1, ["vddl", Gate(0.5, "in", "bottom"), "out"], "p")
-    inner = device.box.enlarged(RING_GAP, RING_GAP)
-    outer = ring(drawing, inner, "n")
-    drawing.box("nwell", outer.enlarged(WELL_OVERLAP, WELL_OVERLAP))
-    to_ring(drawing, device.straps[0], inner, "top")
-    terminals["in"] = device.heads[0].center()
-    terminals["out"] = device.straps[1].center()
-    terminals["vddl"] = db.Point(outer.left + TAP // 2, outer.center().y)
+    head, tie, tap = ("top", "bottom", "p") if kind == "n" else ("bottom", "top", "n")
+    strip = Strip(drawing, 0, 0, width, [supply, Gate(length, "in", head), "out"], kind)
+    inner = strip.box.enlarged(RING_GAP, RING_GAP)
+    outer = ring(drawing, inner, tap)
+    to_ring(drawing, strip.straps[0], inner, tie)
+    terminals["in"] = strip.heads[0].center()
+    terminals["out"] = strip.straps[1].center()
+    terminals[supply] = db.Point(outer.left + TAP // 2, outer.center().y)
     terminals["outer"] = outer
     return group
 
 
 # TOP LEVEL
 def build(drawing):
-    lower = pull_down().place(drawing, 0, 0)
-    upper = pull_up()
+    lower = device("n", 0.42, 1, "vss").place(drawing, 0, 0)
+    upper = device("p", 1, 0.5, "vddl")
     well_bottom = upper.terminals["outer"].bottom - WELL_OVERLAP
     # Gates in one column, so that in runs straight up across both rings.
     dx = lower["in"].x - upper.terminals["in"].x

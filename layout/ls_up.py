@@ -41,37 +41,22 @@ def place_columns():
 
 
 # ROWS
-def nmos_row(lines):
+def device_row(lines, names, side, supply):
+    """One device of each named column in a tap ring: side 0 the NMOS, gate heads up, side 1 the PMOS, gate heads
+    down, so that both face the tracks between the rows. Each source is tied to the ring's far edge."""
     group = Group()
     drawing, terminals = group.drawing, group.terminals
-    strips = {name: strip(drawing, lines[name], 0, lower, "vss", drain, "n", "top")
-              for name, (lower, _, drain) in COLUMNS.items()}
-    inner = extent_of(list(strips.values())).enlarged(RING_GAP, RING_GAP)
-    outer = ring(drawing, inner, "p")
-    for device in strips.values():
-        to_ring(drawing, device.straps[0], inner, "bottom")
-    for name, device in strips.items():
-        terminals[name + "_gate"] = device.heads[0].center()
-        terminals[name + "_drain"] = device.straps[1].center()
-    terminals["vss"] = db.Point(outer.left + TAP // 2, outer.center().y)
-    terminals["outer"] = outer
-    return group
-
-
-def pmos_well(lines, names, supply):
-    group = Group()
-    drawing, terminals = group.drawing, group.terminals
-    strips = {name: strip(drawing, lines[name], 0, COLUMNS[name][1], supply, COLUMNS[name][2], "p", "bottom")
+    kind, head, tie, tap = (("n", "top", "bottom", "p"), ("p", "bottom", "top", "n"))[side]
+    strips = {name: strip(drawing, lines[name], 0, COLUMNS[name][side], supply, COLUMNS[name][2], kind, head)
               for name in names}
     inner = extent_of(list(strips.values())).enlarged(RING_GAP, RING_GAP)
-    outer = ring(drawing, inner, "n")
-    drawing.box("nwell", outer.enlarged(WELL_OVERLAP, WELL_OVERLAP))
+    outer = ring(drawing, inner, tap)
     for device in strips.values():
-        to_ring(drawing, device.straps[0], inner, "top")
+        to_ring(drawing, device.straps[0], inner, tie)
     for name, device in strips.items():
         terminals[name + "_gate"] = device.heads[0].center()
         terminals[name + "_drain"] = device.straps[1].center()
-    terminals[supply] = db.Point(outer.center().x, outer.top - TAP // 2)
+    terminals[supply] = db.Point(outer.left + TAP // 2, outer.center().y)
     terminals["outer"] = outer
     return group
 
@@ -79,13 +64,13 @@ def pmos_well(lines, names, supply):
 # TOP LEVEL
 def build(drawing):
     lines = place_columns()
-    lower = nmos_row(lines).place(drawing, 0, 0)
+    lower = device_row(lines, list(COLUMNS), 0, "vss").place(drawing, 0, 0)
     first_track = lower["outer"].top + TRACK_MARGIN
     tracks = {net: first_track + number * TRACK_PITCH for number, net in enumerate(TRACKS)}
     well_bottom = tracks[TRACKS[-1]] + TRACK_MARGIN
     upper = {}
     for names, supply in ((["input"], "vddl"), (["latch_a", "latch_b", "out", "out_b"], "vbat")):
-        group = pmos_well(lines, names, supply)
+        group = device_row(lines, names, 1, supply)
         dy = well_bottom - (group.terminals["outer"].bottom - WELL_OVERLAP)
         upper.update(group.place(drawing, 0, dy))
         upper[supply + "_outer"] = upper.pop("outer")

@@ -21,7 +21,6 @@ def supply_row():
         x = mirror[-1].x1 + 600
     inner = extent_of([bias, switches, *mirror]).enlarged(RING_GAP, RING_GAP)
     outer = ring(drawing, inner, "n")
-    drawing.box("nwell", outer.enlarged(WELL_OVERLAP, WELL_OVERLAP))
 
     # Sources on vbat
     for strap in [bias.straps[1], *switches.straps[0::2], mirror[3].straps[0]]:
@@ -81,7 +80,6 @@ def input_pair():
     right = Strip(drawing, main.x1 + 600, 0, 20, dummy_items, "p")
     inner = extent_of([left, main, right]).enlarged(RING_GAP, RING_GAP)
     outer = ring(drawing, inner, "n")
-    drawing.box("nwell", outer.enlarged(WELL_OVERLAP, WELL_OVERLAP))
     ring_left, ring_right = inner.left - TAP // 2, inner.right + TAP // 2
 
     # Dummies on the well
@@ -189,7 +187,7 @@ def driver():
     # The catch's own n-well on vi sits inside this ring, so that its gate joins the foot switch's on one vbn bus.
     catch = Strip(drawing, 0, 0, 5, ["vss", Gate(1, "vbn", "bottom"), "vi", Gate(1, "vbn", "bottom"), "vss"], "p")
     well_inner = catch.box.enlarged(RING_GAP, RING_GAP)
-    well = drawing.box("nwell", ring(drawing, well_inner, "n").enlarged(WELL_OVERLAP, WELL_OVERLAP))
+    well = ring(drawing, well_inner, "n").enlarged(WELL_OVERLAP, WELL_OVERLAP)
     nets = {"dummy": ("vss", "vss", "vss"), "down": ("foot", "vi", "out"), "sense": ("foot", "vi", "drive")}
     roles = ["dummy", "down", "down", "down", "sense", "down", "down", "down", "dummy"]
     sink = units(drawing, well.right + 1500, 0, 0.42, 12, roles, nets, "n", 1420)

@@ -26,7 +26,6 @@ def build(drawing):
     path1 = out1 + span(LENGTHS["xp1"])
     out2 = out1 + ISLAND_GAP
     bypass3 = out2 + span(LENGTHS["xpb3"])
-    path3 = bypass3 + CONTACTED + nm(0.5)
 
     # SWITCHES
     # Each strip is placed by the drain line that drops to its resistor; tops aligned, every gate head up.
@@ -71,16 +70,12 @@ def build(drawing):
 
     # Lines up to the top edge: the island and recharge nodes, and boost
     ports = []
-    for name, strap in (("in1", hold1.straps[0]), ("rc1", recharge1.straps[0]), ("in2", hold2.straps[0]),
-                        ("rc3", island2.straps[2])):
-        point = strap.center()
+    for name, start in (("in1", hold1.straps[0]), ("rc1", recharge1.straps[0]), ("in2", hold2.straps[0]),
+                        ("rc3", island2.straps[2]), ("boost", island2.heads[0])):
+        point = start.center()
         drawing.via(1, point.x, point.y)
         drawing.wire("met2", [(point.x, point.y), (point.x, top)])
         ports.append(("met2", name, db.Point(point.x, top)))
-    point = island2.heads[0].center()
-    drawing.via(1, point.x, point.y)
-    drawing.wire("met2", [(point.x, point.y), (point.x, top)])
-    ports.append(("met2", "boost", db.Point(point.x, top)))
 
     # Gate tracks on met3, hold under recharge, out to the left edge. Each via2 steps aside from the line that
     # rises beside its gate, since its met2 pad is wider than a line.

@@ -115,11 +115,12 @@ def table(build):
         name = spec["name"]
         if name not in values:
             raise SystemExit(f"the run has no figure for row {name}")
-        source = words[name].get(netlists.get(name, ""), netlists.get(name, ""))
         if name in LOGIC:
             source = LOGIC[name]
         elif name in MODEL:
             source = f"{MODEL[name]} ({words[name]['configured']})"
+        else:
+            source = words[name].get(netlists.get(name, ""), netlists.get(name, ""))
         statistic = f", {spec['statistic']} of {spec['samples']} samples" if spec.get("samples") else ""
         cells = [cell(values[name].get(corner)) for corner in CORNERS]
         about = spec['about'].replace('|', '\\|')
