@@ -31,7 +31,9 @@ commit cde8d25 on 2026-12-24 from 03:41 to 04:04 UTC, 23 min 16 s of wall time o
 aim of 25 minutes; that time is a benchmark figure of the run, not a timed test. It ended SIGNOFF PASS for
 swellsense, ota, comparator, dac and clamp. The longest deck was the refresh bench, 447 to 497 s of ngspice at each
 corner, since the sequencer forces its refresh 2 s after the last one. Every row's figures are in the datasheet's
-results table. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+results table. The same command on the tree of commit 0422fd8, which redraws every block shape for shape, ran from
+04:35 to 04:58 UTC in 22 min 18 s and ended SIGNOFF PASS for all five configurations again. Only a last line of
+SIGNOFF PASS from `signoff run` is signed off.
 
 ## Set-up
 
