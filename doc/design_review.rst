@@ -177,7 +177,8 @@ cut's figures. Each line below is one finding of that round with the test or run
    * - 21
      - At the first power-up C1 is empty and a false detect follows ready.
      - serious
-     - first-power-up deck (make first-power-up, outside CI); settling time in the datasheet
+     - first-power-up deck (make first-power-up, outside CI); the datasheet's interface rule, detect ignored for
+       500 ms after the first release of pd
    * - 22
      - The droop budgets were below the first cut's figures at ff_hot.
      - minor
@@ -302,3 +303,7 @@ drawn. Figures come from the CI command on commit f1d0a27 unless another run is 
      - minor
      - neighbouring arrays share a dummy column; the DAC is 99640 um2 from LVS against 0.15 mm2, with the pitch at
        23.74 by 23.95 um, which Magic's capm rules forced above the planned 23 um
+   * - 39
+     - The datasheet gave first power-up settling figures of revision 3, and never said that cmp_b is low on a beat.
+     - serious
+     - the datasheet's interface rule without figures, and one inv_1 from cmp_b to cmp in Pins

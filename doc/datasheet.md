@@ -26,6 +26,11 @@ estimated wire loads between blocks.
 | ready | output | vddl | high once the channel has woken up |
 | detect | output | vddl | high on a heartbeat, for at least 2 ms |
 
+Inside the channel the analog top (the subcircuit swellsense, spice/swellsense.sp) joins the sequencer. The analog
+top's cmp_b is low on a beat. One sky130_fd_sc_hd__inv_1 on VDDL drives the sequencer's cmp from it, and every other
+control of the analog top (bias_en, boost, hold, recharge, rst, tie, set and t4 to t0) comes uninverted from the
+sequencer output of the same name (t4 to t0 from t[4:0]).
+
 ## External network
 
 | part | value | role |
@@ -83,10 +88,8 @@ its level through this blind window of about 9.3 ms and follows cmp again after 
 ## Interface rules
 
 - pd must be high while VDDL comes up, because the sequencer is defined only once pd has cleared it.
-- At the first power-up C1 is empty. Detect is not valid until it has settled, which took 245 ms at tt, 206 ms at ss_cold and 240 ms at ff_hot
-  after the first release of pd, the last edge of detect in `make first-power-up` on commit 97ad2ce.
-  We advise 500 ms. The controller must ignore detect for that long after the first
-  release of pd; no detect rose after it in the rest of each run.
+- At the first power-up C1 is empty, and detect can rise falsely for several hundred milliseconds after the first
+  release of pd. The controller must ignore detect for 500 ms after the first release.
 - A refresh while active blinds the channel for about 9.3 ms, ending about 75 ms after detect falls, which lies in
   the ventricular refractory period. A refresh forced by the 2 s interval blinds it for the same time wherever it
   falls.
