@@ -303,7 +303,3 @@ drawn. Figures come from the CI command on commit f1d0a27 unless another run is 
      - minor
      - neighbouring arrays share a dummy column; the DAC is 99640 um2 from LVS against 0.15 mm2, with the pitch at
        23.74 by 23.95 um, which Magic's capm rules forced above the planned 23 um
-   * - 39
-     - The datasheet gave first power-up settling figures of revision 3, and never said that cmp_b is low on a beat.
-     - serious
-     - the datasheet's interface rule without figures, and one inv_1 from cmp_b to cmp in Pins
