@@ -32,7 +32,9 @@ aim of 25 minutes; that time is a benchmark figure of the run, not a timed test.
 swellsense, ota, comparator, dac and clamp. The longest deck was the refresh bench, 447 to 497 s of ngspice at each
 corner, since the sequencer forces its refresh 2 s after the last one. Every row's figures are in the datasheet's
 results table. The same command on the tree of commit 0422fd8, which redraws every block shape for shape, ran from
-04:35 to 04:58 UTC in 22 min 18 s and ended SIGNOFF PASS for all five configurations again. Only a last line of
+04:35 to 04:58 UTC in 22 min 18 s and ended SIGNOFF PASS for all five configurations again.
+On a clean clone of commit e36d103, after the lock gained the limits files of the reset switches, both level
+shifters and the macro, it ran from 16:58 to 17:20 UTC in 21 min 26 s, ended SIGNOFF PASS for all five configurations and passed the model's 80 unit tests. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off.
 
 ## Set-up
